@@ -1,0 +1,84 @@
+* 5-bit offset-binary current trim across the sense nodes
+.subckt trim_dac SN SNB SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS
+
+* sense enable buffer
+xsae_n1 sae_b SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xsae_p1 sae_b SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xsae_n2 sae_on sae_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xsae_p2 sae_on sae_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+
+* code buffers
+xb4 t4 tb4 TRIM4 VDD VSS trim_dac_bit_buffer
+xb3 t3 tb3 TRIM3 VDD VSS trim_dac_bit_buffer
+xb2 t2 tb2 TRIM2 VDD VSS trim_dac_bit_buffer
+xb1 t1 tb1 TRIM1 VDD VSS trim_dac_bit_buffer
+xb0 t0 tb0 TRIM0 VDD VSS trim_dac_bit_buffer
+
+* steering, one cell per bit and one for the fixed unit on SNB
+xs4 u4 SN SNB t4 tb4 sae_on VDD VSS trim_dac_steer
+xs3 u3 SN SNB t3 tb3 sae_on VDD VSS trim_dac_steer
+xs2 u2 SN SNB t2 tb2 sae_on VDD VSS trim_dac_steer
+xs1 u1 SN SNB t1 tb1 sae_on VDD VSS trim_dac_steer
+xs0 u0 SN SNB t0 tb0 sae_on VDD VSS trim_dac_steer
+xsf uf SN SNB VSS VDD sae_on VDD VSS trim_dac_steer
+
+* unit sources, 0.25 uA each at l=1u
+xu4_0 u4 VBP VDD VDD trim_dac_unit
+xu4_1 u4 VBP VDD VDD trim_dac_unit
+xu4_2 u4 VBP VDD VDD trim_dac_unit
+xu4_3 u4 VBP VDD VDD trim_dac_unit
+xu4_4 u4 VBP VDD VDD trim_dac_unit
+xu4_5 u4 VBP VDD VDD trim_dac_unit
+xu4_6 u4 VBP VDD VDD trim_dac_unit
+xu4_7 u4 VBP VDD VDD trim_dac_unit
+xu4_8 u4 VBP VDD VDD trim_dac_unit
+xu4_9 u4 VBP VDD VDD trim_dac_unit
+xu4_10 u4 VBP VDD VDD trim_dac_unit
+xu4_11 u4 VBP VDD VDD trim_dac_unit
+xu4_12 u4 VBP VDD VDD trim_dac_unit
+xu4_13 u4 VBP VDD VDD trim_dac_unit
+xu4_14 u4 VBP VDD VDD trim_dac_unit
+xu4_15 u4 VBP VDD VDD trim_dac_unit
+xu3_0 u3 VBP VDD VDD trim_dac_unit
+xu3_1 u3 VBP VDD VDD trim_dac_unit
+xu3_2 u3 VBP VDD VDD trim_dac_unit
+xu3_3 u3 VBP VDD VDD trim_dac_unit
+xu3_4 u3 VBP VDD VDD trim_dac_unit
+xu3_5 u3 VBP VDD VDD trim_dac_unit
+xu3_6 u3 VBP VDD VDD trim_dac_unit
+xu3_7 u3 VBP VDD VDD trim_dac_unit
+xu2_0 u2 VBP VDD VDD trim_dac_unit
+xu2_1 u2 VBP VDD VDD trim_dac_unit
+xu2_2 u2 VBP VDD VDD trim_dac_unit
+xu2_3 u2 VBP VDD VDD trim_dac_unit
+xu1_0 u1 VBP VDD VDD trim_dac_unit
+xu1_1 u1 VBP VDD VDD trim_dac_unit
+xu0_0 u0 VBP VDD VDD trim_dac_unit
+xuf_0 uf VBP VDD VDD trim_dac_unit
+.ends trim_dac
+
+.subckt trim_dac_unit D VBP VDD VB
+xp D VBP VDD VB sg13_lv_pmos w=0.15u l=1.1u
+.ends trim_dac_unit
+
+* t = 1 steers to SN, tb = 1 to SNB, both to VSS while SAE is low
+.subckt trim_dac_steer U SN SNB T TB SAE_ON VDD VSS
+xnand_p1 g_sn T VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xnand_p2 g_sn SAE_ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xnand_n1 g_sn T mid_sn VSS sg13_lv_nmos w=0.3u l=0.13u
+xnand_n2 mid_sn SAE_ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xnandb_p1 g_snb TB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xnandb_p2 g_snb SAE_ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xnandb_n1 g_snb TB mid_snb VSS sg13_lv_nmos w=0.3u l=0.13u
+xnandb_n2 mid_snb SAE_ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xsw_sn SN g_sn U VDD sg13_lv_pmos w=0.5u l=0.13u
+xsw_snb SNB g_snb U VDD sg13_lv_pmos w=0.5u l=0.13u
+xsw_vss VSS SAE_ON U VDD sg13_lv_pmos w=0.5u l=0.13u
+.ends trim_dac_steer
+
+.subckt trim_dac_bit_buffer T TB IN VDD VSS
+xn1 TB IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xp1 TB IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xn2 T TB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xp2 T TB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+.ends trim_dac_bit_buffer
