@@ -333,11 +333,18 @@ def _cells():
 def column_sequence(calibration_cycles=8):
     operations = [cal() for _ in range(calibration_cycles)]
     operations += [write(row, column, checkerboard(row, column)) for row, column in _cells()]
-    operations += [read(row, column) for row, column in _cells()]
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            operations.append(write(row, column, 1 - checkerboard(row, column)))
-            operations.append(read(row, 1 - column))
+
+    # write one column, read the other in the next cycle; the column order
+    # alternates by row so that both columns see a read of either state
+    # right after a write of the opposite state
+    for restore in (0, 1):
+        for row in range(ROWS):
+            order = (0, 1) if row % 2 == 0 else (1, 0)
+            for column in order:
+                bit = checkerboard(row, column) ^ (1 - restore)
+                operations.append(write(row, column, bit))
+                operations.append(read(row, 1 - column))
+
     operations += [read(row, column) for row, column in _cells()]
     return Stimulus("column", tuple(operations))
 

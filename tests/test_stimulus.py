@@ -135,29 +135,29 @@ def test_fixed_trim_variant():
 def test_column_sequence_expected_bits():
     stimulus = build("column")
     reads = stimulus.reads
-    assert stimulus.cycles == 8 + 32 + 32 + 64 + 32
+    assert stimulus.cycles == 8 + 32 + 64 + 64 + 32
     assert len(reads) == 32 + 32 + 32
+    assert reads[0].cycle == 41
 
-    first = reads[:32]
-    assert [(item.row, item.column) for item in first[:3]] == [(0, 0), (0, 1), (1, 0)]
-    assert all(item.expected == checkerboard(item.row, item.column) for item in first)
-    assert first[0].cycle == 40
+    # every cell is read in both states
+    states = {}
+    for item in reads:
+        states.setdefault((item.row, item.column), set()).add(item.expected)
+    assert len(states) == 32
+    assert all(seen == {0, 1} for seen in states.values())
 
-    # write in one column, then read the other in the next cycle
-    mixed = reads[32:64]
-    for number, item in enumerate(mixed):
-        row, written_column = divmod(number, 2)
+    # a write in one column, then a read of the opposite state in the other
+    crossed = set()
+    for item in reads[:64]:
         written = stimulus.operations[item.cycle - 1]
-        assert written == write(row, written_column, 1 - checkerboard(row, written_column))
-        assert (item.row, item.column) == (row, 1 - written_column)
-        if written_column == 0:
-            assert item.expected == checkerboard(row, 1)
-        else:
-            assert item.expected == 1 - checkerboard(row, 0)
-    assert {item.expected for item in mixed} == {0, 1}
+        assert written.kind == "write"
+        assert written.row == item.row and written.column == 1 - item.column
+        if written.bit != item.expected:
+            crossed.add((written.column, written.bit))
+    assert crossed == {(0, 0), (0, 1), (1, 0), (1, 1)}
 
     last = reads[64:]
-    assert all(item.expected == 1 - checkerboard(item.row, item.column) for item in last)
+    assert all(item.expected == checkerboard(item.row, item.column) for item in last)
     assert last[-1].sample == pytest.approx(stimulus.stop_time - 0.5 * NS)
 
 
