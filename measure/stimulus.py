@@ -350,11 +350,15 @@ def column_sequence(calibration_cycles=8):
 
 
 def access_sequence(calibration_cycles=8):
-    pattern = [((0, 0), 0), ((15, 0), 1), ((0, 1), 1), ((15, 1), 0)]
+    # nearest and farthest rows, both states, both columns; every read but
+    # the first moves DOUT, so each gives an access time
+    first = [((0, 0), 0), ((15, 0), 1), ((0, 1), 1), ((15, 1), 0)]
     operations = [cal() for _ in range(calibration_cycles)]
-    for flip in (0, 1):
-        operations += [write(row, column, bit ^ flip) for (row, column), bit in pattern]
-        operations += [read(row, column) for (row, column), _ in pattern]
+    operations += [write(row, column, bit) for (row, column), bit in first]
+    operations += [read(15, 0), read(0, 0), read(0, 1), read(15, 1)]
+    operations += [write(row, column, 1 - bit) for (row, column), bit in first]
+    operations += [read(0, 0), read(15, 0), read(15, 1), read(0, 1)]
+    operations += [write(15, 0, 1), read(15, 0)]
     return Stimulus("access", tuple(operations))
 
 

@@ -1,0 +1,171 @@
+import os
+from pathlib import Path
+
+import numpy as np
+
+from . import stimulus
+from .bits import bit_errors, logic_level
+from .waveform import crossing, difference_at, value_at, worst
+from .errors import MeasureError
+from .wrdata import read_wrdata
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set, so there is no run to read")
+    return Path(folder)
+
+
+def supply_voltage():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is {value!r}, not a number") from None
+
+
+def trim_code(waves, instant, vdd):
+    """TRIM[4:0] at an instant, from v(trim4) .. v(trim0)."""
+    code = 0
+    for bit in range(4, -1, -1):
+        level = logic_level(float(_at(waves, f"v(trim{bit})", instant)), vdd)
+        if level is None:
+            raise MeasureError(f"TRIM{bit} is undecided at {instant:.4g} s")
+        code = code * 2 + level
+    return code
+
+
+def _at(waves, name, instant):
+    return value_at(waves.time, waves[name], instant)
+
+
+def column_figures(folder, vdd):
+    sequence = stimulus.build("column")
+    waves = read_wrdata(folder / "column.txt", required=("v(dout)",))
+    reads = sequence.reads
+    check = bit_errors(waves.time, waves["v(dout)"], [item.sample for item in reads],
+                       [item.expected for item in reads], vdd)
+    first = reads[0]
+    figures = {
+        "bit_errors": check.count,
+        "reads": check.samples,
+        "trim_code": trim_code(waves, first.start, vdd),
+    }
+    return figures, check.describe()
+
+
+def print_figures(figures, notes=()):
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+
+
+def _smallest(figures):
+    name, value = worst({key: -number for key, number in figures.items()})
+    return name, -value
+
+
+def settled_since(t, v, instant, band, start):
+    """Earliest time after start from which v stays within band of its value at instant."""
+    final = value_at(t, v, instant)
+    window = (t >= start) & (t <= instant)
+    times = t[window]
+    outside = np.abs(v[window] - final) > band
+    if not outside.any():
+        return float(start)
+    last = np.nonzero(outside)[0][-1]
+    if last + 1 >= len(times):
+        return float(instant)
+    return float(times[last + 1])
+
+
+def access_figures(folder, vdd):
+    sequence = stimulus.build("access")
+    names = ["v(dout)", "v(sae)", "v(wl0)", "v(wl15)", "v(xdut.xsa.strobe_b)",
+             "v(xdut.bl0)", "v(xdut.blb0)", "v(xdut.bl1)", "v(xdut.blb1)",
+             "v(xdut.dl)", "v(xdut.dlb)", "v(xdut.sn)", "v(xdut.snb)",
+             "v(xdut.vbp)", "v(xdut.xfe.vclamp)", "v(xdut.xfe.cs)", "v(xdut.xfe.csb)"]
+    waves = read_wrdata(folder / "access.txt", required=names)
+    t = waves.time
+    half = vdd / 2
+    reads = sequence.reads
+
+    check = bit_errors(t, waves["v(dout)"], [item.sample for item in reads],
+                       [item.expected for item in reads], vdd)
+    if check.count:
+        raise MeasureError("the access run read wrong data: " + "; ".join(check.describe()))
+
+    access, swing, skew = {}, {}, {}
+    bias_line, clamp_line = {}, {}
+    load_vds, clamp_vsg, sense_level = {}, {}, {}
+    settling, development, difference = {}, {}, {}
+    for item in reads:
+        label = f"row{item.row}_col{item.column}_bit{item.expected}_cycle{item.cycle}"
+        word_line = waves["v(wl0)"] if item.row == 0 else waves["v(wl15)"]
+        t_word = crossing(t, word_line, half, "rise", after=item.start)
+        t_sae = crossing(t, waves["v(sae)"], half, "rise", after=item.start)
+        t_strobe = crossing(t, waves["v(xdut.xsa.strobe_b)"], half, "fall", after=t_sae)
+        skew[label] = abs(t_sae - t_word) * 1e12
+
+        before = logic_level(value_at(t, waves["v(dout)"], item.start), vdd)
+        if before != item.expected:
+            edge = "rise" if item.expected else "fall"
+            t_out = crossing(t, waves["v(dout)"], half, edge, after=t_word)
+            if t_out > item.start + stimulus.CYCLE_PS * 1e-12:
+                raise MeasureError(f"DOUT of {label} crossed only in the next cycle")
+            access[label] = (t_out - t_word) * 1e9
+
+        swing[label] = 1e3 * max(
+            abs(difference_at(t, waves["v(xdut.bl0)"], waves["v(xdut.blb0)"], t_strobe)),
+            abs(difference_at(t, waves["v(xdut.bl1)"], waves["v(xdut.blb1)"], t_strobe)))
+
+        idle = t_sae - 0.1e-9
+        bias_line[label] = 1e3 * abs(value_at(t, waves["v(xdut.vbp)"], t_strobe)
+                                     - value_at(t, waves["v(xdut.vbp)"], idle))
+        clamp_line[label] = 1e3 * abs(value_at(t, waves["v(xdut.xfe.vclamp)"], t_strobe)
+                                      - value_at(t, waves["v(xdut.xfe.vclamp)"], idle))
+
+        vclamp = value_at(t, waves["v(xdut.xfe.vclamp)"], t_strobe)
+        load_vds[label] = vdd - max(value_at(t, waves["v(xdut.dl)"], t_strobe),
+                                    value_at(t, waves["v(xdut.dlb)"], t_strobe))
+        clamp_vsg[label] = max(value_at(t, waves["v(xdut.xfe.cs)"], t_strobe),
+                               value_at(t, waves["v(xdut.xfe.csb)"], t_strobe)) - vclamp
+        sense_level[label] = max(value_at(t, waves["v(xdut.sn)"], t_strobe),
+                                 value_at(t, waves["v(xdut.snb)"], t_strobe))
+
+        settle = max(settled_since(t, waves[name], t_strobe, 0.02, t_word)
+                     for name in ("v(xdut.dl)", "v(xdut.dlb)"))
+        settling[label] = (settle - t_word) * 1e9
+        development[label] = (t_strobe - settle) * 1e9
+        difference[label] = 1e3 * abs(difference_at(t, waves["v(xdut.sn)"], waves["v(xdut.snb)"], t_strobe))
+
+    if not access:
+        raise MeasureError("no read in the access run moved DOUT")
+
+    notes = [f"worst access {worst(access)[0]}"]
+    figures = {
+        "time_ns": worst(access)[1],
+        "bitline_swing_mv": worst(swing)[1],
+        "reads_timed": len(access),
+        "sae_wl_skew_ps": worst(skew)[1],
+        "vbp_deviation_mv": worst(bias_line)[1],
+        "vclamp_deviation_mv": worst(clamp_line)[1],
+        "load_vds_v": _smallest(load_vds)[1],
+        "clamp_vsg_v": worst(clamp_vsg)[1],
+        "sense_node_v": worst(sense_level)[1],
+        "settling_ns": worst(settling)[1],
+        "development_ns": _smallest(development)[1],
+        "sense_difference_mv": _smallest(difference)[1],
+        "trim_code": trim_code(waves, reads[0].start, vdd),
+    }
+    return figures, notes
+
+
+POST = {
+    "column": column_figures,
+    "access": access_figures,
+}
