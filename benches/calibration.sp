@@ -12,21 +12,21 @@ vddb vddb 0 {vdd}
 xdut vdd 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + pre_b eq_b sel0 sel1 we din sae trim4 trim3 trim2 trim1 trim0 dout read_column
 
-* test current while the word line would be high: positive draws from DLB and reads as a one
-.param itest=0 sr_start=0
-i_test_dlb xdut.dlb 0 pulse(0 {max(itest, 0)} 1.5n 50p 50p 2.95n 10n)
-i_test_dl xdut.dl 0 pulse(0 {max(-itest, 0)} 1.5n 50p 50p 2.95n 10n)
+* test current in the word-line window of every cycle: drawn from DLB in the
+* first search (reads as a one), from DL in the second
+.param itest=5u block=400n
+i_test_dlb xdut.dlb 0 pulse(0 {itest} 1.5n 50p 50p 2.95n 10n)
+i_test_dlb_end xdut.dlb 0 pulse(0 {-itest} {block+1.5n} 50p 50p 2.95n 10n)
+i_test_dl xdut.dl 0 pulse(0 {itest} {block+1.5n} 50p 50p 2.95n 10n)
 
-* power-up state of the SR latch
-.ic v(xdut.xsa.q)={vdd*sr_start} v(xdut.xsa.qb)={vdd*(1-sr_start)}
+* the SR latch starts low; the second search starts from the one that the sweep leaves
+.ic v(xdut.xsa.q)=0 v(xdut.xsa.qb)={vdd}
 
-.tran 50p {stimulus_stop}
+.tran 200p {stimulus_stop}
 .control
+run
 set wr_singlescale
 set wr_vecnames
-let case = 0
-foreach setting "0 0" "0 1" "5u 0" "-5u 1"
-  ...
-end
+wrdata calibration.txt v(dout) v(clk) v(rst_n) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

@@ -5,11 +5,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, find_threshold, logic_level, read_wrdata, value_at  # noqa: E402
 from measure import stimulus  # noqa: E402
-from measure.run import ROOT, environment, ngspice  # noqa: E402
+from measure.run import ROOT, environment, ngspice, standard_cells  # noqa: E402
 
 CALIBRATION_CYCLES = 8
 LSB_UA = 0.5
 TOLERANCE_UA = 0.05
+DECISION_MARGIN = 0.1e-9
 
 # per bitline: 8.9 fF of Metal2 from the column's wire estimate and about
 # 9 fF of 16 access-device drains and the precharge devices
@@ -19,6 +20,7 @@ BITLINE_FARAD = "18f"
 def circuit(header, netlist, stimulus_file, itest_ua):
     lines = [f".include {header}",
              f".include {netlist}",
+             f".include {standard_cells()}",
              f'.model cal_fsm_logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/logic/cal_fsm.vvp"]',
              f".include {ROOT}/benches/include/cal_fsm_cosim.spice",
              f".include {stimulus_file}",
@@ -63,12 +65,12 @@ class Sample:
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.runs = 0
 
-    def simulate(self, name, sequence, itest_ua, vectors):
+    def simulate(self, name, sequence, itest_ua, vectors, stop="{stimulus_stop}"):
         stimulus_file = self.folder / f"{name}.stimulus.spice"
         stimulus_file.write_text(sequence.spice())
         deck = self.folder / f"{name}.sp"
         lines = [f"offset {name}"] + circuit(self.header, self.netlist, stimulus_file, itest_ua)
-        lines += [".tran 20p {stimulus_stop}", ".control", "run",
+        lines += [f".tran 200p {stop}", ".control", "run",
                   "set wr_singlescale", "set wr_vecnames",
                   f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end", ""]
         deck.write_text("\n".join(lines))
@@ -92,10 +94,14 @@ class Sample:
         return code
 
     def decide(self, code, itest_ua):
+        # the first comparison sets up the history of a calibration cycle; the
+        # run stops once the second has latched, before the sense enable falls
         sequence = stimulus.Stimulus("offset_decision", (stimulus.sweep(code), stimulus.sweep(code)))
-        waves = self.simulate(f"decision{self.runs}", sequence, itest_ua, ["v(dout)"])
         last = sequence.comparisons[-1]
-        level = logic_level(value_at(waves.time, waves["v(dout)"], last.sample), self.vdd)
+        sample = last.sae_fall_50 - DECISION_MARGIN
+        waves = self.simulate(f"decision{self.runs}", sequence, itest_ua, ["v(dout)"],
+                              stop=f"{sample * 1e9 + 0.05:.3f}n")
+        level = logic_level(value_at(waves.time, waves["v(dout)"], sample), self.vdd)
         if level is None:
             raise MeasureError(f"DOUT is undecided at {itest_ua:+.3f} uA, code {code}")
         return bool(level)

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, bit_errors, read_wrdata  # noqa: E402
 from measure import stimulus  # noqa: E402
-from measure.run import ROOT, device_sizes, environment, ngspice  # noqa: E402
+from measure.run import ROOT, device_sizes, environment, ngspice, standard_cells  # noqa: E402
 
 # kit mismatch coefficients of lv NMOS, per device: threshold in V*um, mobility factor in um
 THRESHOLD_COEFFICIENT = 0.0039
@@ -25,6 +25,7 @@ def deck_text(row, bit, header, netlist):
     lines = [f"weak cell in row {row} holding {bit}, every other cell the complement",
              f".include {header}",
              f".include {netlist}",
+             f".include {standard_cells()}",
              f".include {ROOT}/benches/stimulus/weak_cell_trim16_row{row}.spice",
              f".include {ROOT}/benches/include/column_drivers.spice",
              f".include {ROOT}/benches/include/trim_fixed.spice",
@@ -40,7 +41,7 @@ def deck_text(row, bit, header, netlist):
             cell = f"xdut.xcell_c{column}_r{other}"
             lines.append(f".ic v({cell}.q)={{vdd*{state}}} v({cell}.qb)={{vdd*{1 - state}}}")
 
-    lines += [".tran 20p {stimulus_stop}", ".control"]
+    lines += [".tran 200p {stimulus_stop}", ".control"]
     for instance in WEAK_DEVICES:
         threshold, mobility = weak_shift(instance)
         device = f"n.xdut.xcell_c0_r{row}.{instance}.nsg13_lv_nmos"

@@ -5,7 +5,8 @@ import numpy as np
 
 from . import stimulus
 from .bits import bit_errors, logic_level
-from .waveform import crossing, difference_at, value_at, worst
+from .trim import analyse_sweep
+from .waveform import average, crossing, crossings, difference_at, value_at, worst
 from .errors import MeasureError
 from .wrdata import read_wrdata
 
@@ -27,6 +28,15 @@ def supply_voltage():
         raise MeasureError(f"SIGNOFF_VDD is {value!r}, not a number") from None
 
 
+def matching(waves, sequence):
+    """The run must have played this sequence to its end, or its samples mean nothing."""
+    end = float(waves.time[-1])
+    if abs(end - sequence.stop_time) > 1e-12:
+        raise MeasureError(f"{waves.path} ends at {end:.6g} s, but sequence {sequence.name} "
+                           f"ends at {sequence.stop_time:.6g} s")
+    return waves
+
+
 def trim_code(waves, instant, vdd):
     """TRIM[4:0] at an instant, from v(trim4) .. v(trim0)."""
     code = 0
@@ -44,7 +54,7 @@ def _at(waves, name, instant):
 
 def column_figures(folder, vdd):
     sequence = stimulus.build("column")
-    waves = read_wrdata(folder / "column.txt", required=("v(dout)",))
+    waves = matching(read_wrdata(folder / "column.txt", required=("v(dout)",)), sequence)
     reads = sequence.reads
     check = bit_errors(waves.time, waves["v(dout)"], [item.sample for item in reads],
                        [item.expected for item in reads], vdd)
@@ -89,7 +99,7 @@ def access_figures(folder, vdd):
              "v(xdut.bl0)", "v(xdut.blb0)", "v(xdut.bl1)", "v(xdut.blb1)",
              "v(xdut.dl)", "v(xdut.dlb)", "v(xdut.sn)", "v(xdut.snb)",
              "v(xdut.vbp)", "v(xdut.xfe.vclamp)", "v(xdut.xfe.cs)", "v(xdut.xfe.csb)"]
-    waves = read_wrdata(folder / "access.txt", required=names)
+    waves = matching(read_wrdata(folder / "access.txt", required=names), sequence)
     t = waves.time
     half = vdd / 2
     reads = sequence.reads
@@ -165,7 +175,75 @@ def access_figures(folder, vdd):
     return figures, notes
 
 
+CALIBRATION_TEST_UA = (5.0, -5.0)
+
+
+def calibration_figures(folder, vdd):
+    sequence = stimulus.build("calibration")
+    names = ["v(dout)", "v(clk)", "v(rst_n)", "v(cal_done)"] + [f"v(trim{bit})" for bit in range(4, -1, -1)]
+    waves = matching(read_wrdata(folder / "calibration.txt", required=names), sequence)
+    t = waves.time
+    half = vdd / 2
+    block = sequence.cycles // len(CALIBRATION_TEST_UA)
+
+    figures, notes, flips = {}, [], []
+    cycles, errors = {}, {}
+    for number, current in enumerate(CALIBRATION_TEST_UA):
+        first, last = number * block, (number + 1) * block
+        comparisons = [item for item in sequence.comparisons if first <= item.cycle < last]
+        searches = [item for item in comparisons if item.code is None]
+        sweeps = [item for item in comparisons if item.code is not None]
+
+        release = crossing(t, waves["v(rst_n)"], half, "rise", after=sequence.cycle_start(first))
+        done = crossing(t, waves["v(cal_done)"], half, "rise", after=release)
+        edges = crossings(t, waves["v(clk)"], half, "rise")
+        cycles[number] = int(((edges > release) & (edges <= done)).sum())
+
+        code = trim_code(waves, searches[-1].sample, vdd)
+        decisions = []
+        for item in sweeps:
+            level = logic_level(value_at(t, waves["v(dout)"], item.sample), vdd)
+            if level is None:
+                raise MeasureError(f"DOUT is undecided in the sweep at code {item.code}")
+            decisions.append(level)
+        sweep = analyse_sweep(decisions)
+        errors[number] = sweep.code_error(code)
+        flips.append(sweep.flip_point)
+        if not sweep.monotonic:
+            notes.append(f"sweep at {current:+g} uA is not monotonic ({sweep.flips} flips)")
+        label = "plus" if current > 0 else "minus"
+        figures[f"sar_code_{label}"] = code
+        figures[f"flip_point_{label}"] = sweep.flip_point
+
+    step = (CALIBRATION_TEST_UA[0] - CALIBRATION_TEST_UA[1]) / (flips[1] - flips[0]) \
+        if flips[1] != flips[0] else float("inf")
+    figures = {
+        "cycles": worst(cycles)[1],
+        "code_error_lsb": worst(errors)[1],
+        **figures,
+        "dac_step_ua": step,
+        "dac_low_ua": -16 * step,
+        "dac_high_ua": 15 * step,
+    }
+    return figures, notes
+
+
+def supply_figures(folder, vdd):
+    sequence = stimulus.build("supply")
+    waves = matching(read_wrdata(folder / "supply.txt", required=("v(dout)", "i(vdd)")), sequence)
+    reads = sequence.reads
+    check = bit_errors(waves.time, waves["v(dout)"], [item.sample for item in reads],
+                       [item.expected for item in reads], vdd)
+    if check.count:
+        raise MeasureError("the supply run read wrong data: " + "; ".join(check.describe()))
+    start, stop = sequence.windows["average"]
+    current = -average(waves.time, waves["i(vdd)"], start, stop)
+    return {"average_ua": current * 1e6, "reads_averaged": (stop - start) / (stimulus.CYCLE_PS * 1e-12)}, []
+
+
 POST = {
     "column": column_figures,
     "access": access_figures,
+    "calibration": calibration_figures,
+    "supply": supply_figures,
 }

@@ -34,3 +34,11 @@ def device_sizes(path, instance):
     if not match:
         raise MeasureError(f"no sizes for {instance} in {path}")
     return float(match.group(1)), float(match.group(2))
+
+
+def standard_cells():
+    """The kit's standard-cell netlist, for the bench drivers of a command bench."""
+    path = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise MeasureError(f"no standard-cell netlist at {path}")
+    return path

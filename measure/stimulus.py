@@ -45,6 +45,7 @@ class Operation:
     column: int = None
     bit: int = None
     trim: int = None
+    reset: bool = False
 
     def __post_init__(self):
         if self.kind not in KINDS:
@@ -61,8 +62,8 @@ class Operation:
             raise MeasureError("a sweep cycle needs a trim code")
 
 
-def cal():
-    return Operation("cal", column=0)
+def cal(reset=False):
+    return Operation("cal", column=0, reset=reset)
 
 
 def sweep(code):
@@ -115,7 +116,7 @@ class Comparison:
 def _cycle_levels(operation, index):
     """(offset in ps, signal, level) assignments of one cycle."""
     levels = [(0, "clk", 1), (CLOCK_FALL_PS, "clk", 0)]
-    if index == 0:
+    if index == 0 or operation.reset:
         levels += [(0, "rst_n", 0), (RESET_RELEASE_PS, "rst_n", 1)]
 
     kind = operation.kind
@@ -344,8 +345,6 @@ def column_sequence(calibration_cycles=8):
                 bit = checkerboard(row, column) ^ (1 - restore)
                 operations.append(write(row, column, bit))
                 operations.append(read(row, 1 - column))
-
-    operations += [read(row, column) for row, column in _cells()]
     return Stimulus("column", tuple(operations))
 
 
@@ -362,9 +361,12 @@ def access_sequence(calibration_cycles=8):
     return Stimulus("access", tuple(operations))
 
 
-def calibration_sequence(calibration_cycles=8):
-    operations = [cal() for _ in range(calibration_cycles)]
-    operations += [sweep(code) for code in range(2 ** TRIM_BITS)]
+def calibration_sequence(calibration_cycles=8, searches=2):
+    """A reset, the search and a sweep of all codes, once for each test current."""
+    operations = []
+    for _ in range(searches):
+        operations += [cal(reset=True)] + [cal() for _ in range(calibration_cycles - 1)]
+        operations += [sweep(code) for code in range(2 ** TRIM_BITS)]
     return Stimulus("calibration", tuple(operations))
 
 

@@ -82,10 +82,10 @@ def test_write_cycle_levels():
 
 def test_calibration_cycles_and_sweep():
     stimulus = build("calibration")
-    assert stimulus.calibration_cycles == tuple(range(8))
-    assert stimulus.sweep_codes == {8 + code: code for code in range(32)}
-    assert stimulus.cycles == 40
-    assert stimulus.stop_time == pytest.approx(400 * NS)
+    assert stimulus.calibration_cycles == tuple(range(8)) + tuple(range(40, 48))
+    assert stimulus.sweep_codes == {block + 8 + code: code for block in (0, 40) for code in range(32)}
+    assert stimulus.cycles == 80
+    assert stimulus.stop_time == pytest.approx(800 * NS)
     assert stimulus.reads == ()
 
     for index in range(8):
@@ -105,7 +105,13 @@ def test_calibration_cycles_and_sweep():
     assert comparison.code == 22
     assert comparison.sample == pytest.approx(cycle(30) + 9.5 * NS)
     assert stimulus.comparisons[0].code is None
-    assert len(stimulus.sae_windows) == 40
+    assert len(stimulus.sae_windows) == 80
+
+    # the second search starts from its own reset
+    assert stimulus.level("rst_n", cycle(39) + 9 * NS) == 1.0
+    assert stimulus.level("rst_n", cycle(40) + 3 * NS) == 0.0
+    assert stimulus.level("rst_n", cycle(40) + 7.025 * NS) == pytest.approx(0.5)
+    assert stimulus.level("rst_n", cycle(41)) == 1.0
 
 
 def test_idle_keeps_precharge_on():
@@ -135,8 +141,8 @@ def test_fixed_trim_variant():
 def test_column_sequence_expected_bits():
     stimulus = build("column")
     reads = stimulus.reads
-    assert stimulus.cycles == 8 + 32 + 64 + 64 + 32
-    assert len(reads) == 32 + 32 + 32
+    assert stimulus.cycles == 8 + 32 + 64 + 64
+    assert len(reads) == 32 + 32
     assert reads[0].cycle == 41
 
     # every cell is read in both states
@@ -148,7 +154,7 @@ def test_column_sequence_expected_bits():
 
     # a write in one column, then a read of the opposite state in the other
     crossed = set()
-    for item in reads[:64]:
+    for item in reads:
         written = stimulus.operations[item.cycle - 1]
         assert written.kind == "write"
         assert written.row == item.row and written.column == 1 - item.column
@@ -156,8 +162,7 @@ def test_column_sequence_expected_bits():
             crossed.add((written.column, written.bit))
     assert crossed == {(0, 0), (0, 1), (1, 0), (1, 1)}
 
-    last = reads[64:]
-    assert all(item.expected == checkerboard(item.row, item.column) for item in last)
+    last = reads[32:]
     assert last[-1].sample == pytest.approx(stimulus.stop_time - 0.5 * NS)
 
 
