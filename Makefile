@@ -1,0 +1,49 @@
+IVERILOG ?= iverilog
+IVERILOG_FLAGS := -g2012 -Wall
+PYTHON ?= python3
+
+BUILD := build
+VENV := $(BUILD)/venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all logic netlist stimulus venv test column clean
+
+all: logic netlist stimulus
+
+# d_cosim with simulation="ivlng" runs the vvp file through libvvp
+logic: $(BUILD)/logic/cal_fsm.vvp
+
+$(BUILD)/logic/cal_fsm.vvp: logic/cal_fsm.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s cal_fsm -o $@ $<
+
+netlist: circuits/read_column.spice
+
+circuits/read_column.spice: scripts/make_read_column.py
+	$(PYTHON) scripts/make_read_column.py
+
+stimulus: measure/stimulus.py scripts/make_stimulus.py
+	$(PYTHON) scripts/make_stimulus.py
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	@touch $@
+
+# pytest, then every configuration whole; the pending list is printed last
+test: all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" python -m pytest -q
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run $$config || exit 1; \
+	done
+	@echo "signoff/pending:"; cat signoff/pending
+
+# the whole column at typical: calibrate, write and read back all 32 cells
+column: all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/read_column.toml column --corner tt
+
+clean:
+	rm -rf $(BUILD)

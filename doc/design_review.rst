@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan of the read column was reviewed before design work started, and a
+second set of cases was worked through the plan later. Each finding below
+names the failing case, its severity, what the design does about it, and the
+bench or run that covers it here. Figures quoted elsewhere name their runs.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A bias gated by SAE restarts in every read; the load gate line, VCLAMP
+       and the DAC drains cannot settle within the SAE window.
+     - serious
+     - The reference (4 uA), the quarter-size replica (12 uA) and the 32 DAC
+       units (8 uA) run continuously. VBP and VCLAMP are held by kit MIM
+       capacitors. SAE switches only branch currents: a PMOS switch in series
+       with each clamp source, and the DAC steering, which sends every unit to
+       VSS while SAE is low.
+     - access prints ``vbp_deviation_mv`` and ``vclamp_deviation_mv`` at the
+       strobe at every corner; supply includes the continuous current.
+   * - DR2
+     - The unselected pair floats during a read, and its half-selected cell
+       pulls one bitline down.
+     - serious
+     - precharge keeps each pair precharged and equalized while its SEL is low,
+       through reads and writes.
+     - column reads every cell in both states after writes in the other
+       column; access takes the larger differential of both pairs.
+   * - DR3
+     - The triode sinks rise by 1.3 to 1.5 times from cold to hot, so the
+       sense node and the load V_DS leave their budgets at ss_hot.
+     - serious
+     - Headroom is printed at every corner. The loads see VDD minus the data
+       line (about 0.65 V at tt), well above their saturation voltage.
+     - access prints ``load_vds_v``, ``clamp_vsg_v`` and ``sense_node_v``,
+       taken at the strobe, where the branch currents flow.
+   * - DR4
+     - A write opens the mux and leaves the data lines low for the next read
+       in the other column.
+     - serious
+     - column_mux opens only while SEL is high and WE is low, and
+       sense_frontend precharges and equalizes the data lines from PRE_B and
+       EQ_B.
+     - column writes in one column and reads the other in the next cycle, with
+       the opposite state, in both columns and both states.
+   * - DR5
+     - A strobe timed from an early SAE shrinks development at fs_cold and
+       stretches access at ss_hot.
+     - serious
+     - SAE and WL rise from the same bench edge. The strobe is SAE delayed by
+       an inverter chain inside strongarm_latch.
+     - access prints ``sae_wl_skew_ps``, ``settling_ns``, ``development_ns``
+       and ``sense_difference_mv`` at every corner.
+   * - DR6
+     - The first decision after reset is the SR latch's power-up state, and
+       the decision polarity was undefined.
+     - serious
+     - cal_fsm holds TRIM at 10000 in reset, discards the first DECISION, and
+       clears the trial bit on DECISION = 1.
+     - calibration starts its first search with the SR latch low and its second
+       with the latch high, at every corner. The reset test of cal_fsm is not
+       built yet and stands in the pending list.
+   * - DR7
+     - CI would run for hours.
+     - serious
+     - The offset search starts from the SAR's code and its LSB, and rows that
+       share a bench and a corner share runs.
+     - The run time of each bench is recorded in the README.
+   * - DR8
+     - The PMOS mux needs the complement of SEL.
+     - minor
+     - column_mux has its own WE inverter and a NAND of SEL and the inverted
+       WE for each column.
+     - column
+   * - DR9
+     - Reads and calibration used different equalize timing.
+     - minor
+     - Every bench takes its control waveforms from one cycle definition
+       (``measure.stimulus``).
+     - calibration and access share that source.
+   * - DR10
+     - The clamp term of the bitline differential is larger than 1/gm
+       suggests, and a narrow PMOS mux saturates at fs_cold.
+     - minor
+     - The mux pass devices are 5 um wide, sized for a 35 uA cell at fs_cold
+       with a 37 mV drop.
+     - access prints ``bitline_swing_mv`` at fs_cold.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - What the design does
+     - Covered by
+   * - 1
+     - A bisection confined to a window around the SAR's code reports the
+       window edge when the real offset lies outside it.
+     - ``measure.search.find_threshold`` simulates both ends first and widens
+       the window until the decisions differ, or fails.
+     - pytest case with an 11 uA raw offset and a SAR stuck at its end code;
+       offset bench.
+   * - 2
+     - Bias lines held on capacitors drift away during an idle period and
+       start empty at power-up.
+     - The held-line form is not used. The reference and the replica run
+       continuously and SAE gates only the branch currents. RST_N must be
+       released after the bias has settled.
+     - supply counts the continuous current. A power-up settling run is not
+       built yet.
+   * - 3
+     - TRIM can change while a comparison is under way, because the CLK edge
+       is not placed within the read cycle.
+     - CLK rises at the start of the cycle while SAE is low, 1.5 ns before SAE
+       and about 7 ns after DOUT is valid.
+     - Every bench uses this timing. The flow's interface delays come with the
+       flow, which is not built yet.
+   * - 4
+     - A matched amplifier has its best code at the reset value, so a search
+       that never moves TRIM passes.
+     - calibration applies +5 uA and then -5 uA at the data lines in every
+       cycle's word-line window, and runs the SAR and the sweep with each.
+     - calibration at every corner.
+   * - 5
+     - A resistor-set reference loses DAC range at ss_cold.
+     - The DAC step is measured from the flip points of the two sweeps, and
+       both end currents follow from it.
+     - calibration prints ``dac_step_ua``, ``dac_low_ua`` and ``dac_high_ua``,
+       and the project's own ``dac_step`` row holds the step to 0.4 to 0.6 uA.

@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each failure met while designing the column, with its cause and its fix. The
+runs named are schematic runs at the corner given.
+
+Sense front end
+---------------
+
+Sense nodes started every read from VDD
+    With the sinks gated by SAE, the clamps charged SN and SNB to VDD through
+    the precharged data lines during every precharge phase. Each read then
+    spent 2 ns discharging them, and the 1 V swing on the clamp drains kicked
+    VCLAMP by 60 mV through the clamps' overlap capacitance (front-end bench at
+    tt). The branch switch was moved to the clamp source, a PMOS on the
+    inverted SAE, and the sinks were left on. The sense nodes now rest at VSS,
+    and the data lines settle within 0.4 ns of the word line.
+
+Load gate line dipped when the loads switched on
+    A series switch on the load sources cut the loads' channels off between
+    reads. Their channel charge was drawn from VBP when they turned on, a dip
+    of 50 mV at tt. The loads now have no switch: they sit in triode with
+    their drains at the precharged data line and carry no current until the
+    clamp branch opens. The dip at the strobe is 15 mV.
+
+DAC step almost twice its value
+    Unit sources of 0.15 um by 0.6 um gave 0.92 uA a code against 0.5 uA,
+    because the narrow device conducts more than its W/L ratio to the 24 um
+    loads predicts. The unit length was raised to 1.1 um. The step is now
+    measured at every corner by the calibration bench.
+
+Bitcell, mux and precharge
+--------------------------
+
+Cell current too high
+    A minimum access device (0.15 um by 0.13 um) gave 57 uA at tt and 84 uA at
+    fs_cold, above the 50 uA load current. The access device sets the read
+    current, so its length was raised to 0.8 um (21 uA at tt, 32 uA at
+    fs_cold).
+
+Cell could not be written
+    With the long access device and a minimum pull-up, Q stayed at 0.95 V at tt
+    and 0.90 V at sf_cold with BL at 0 V. The pull-up was lengthened to 0.3 um,
+    which leaves at least 0.18 V of write margin.
+
+Mux drop too large at fs_cold
+    2 um pass devices dropped 113 mV at 35 uA at fs_cold, where the slow cold
+    PMOS has little gate drive at a 0.85 V data line. They were widened to
+    5 um, which drops 37 mV.
+
+Benches
+-------
+
+A post script sampled a run of another sequence
+    After the column sequence was shortened, the post script rebuilt the new
+    sequence and sampled an older run of the old one. It now checks that the
+    run ends exactly where its sequence ends, and fails otherwise.
+
+The calibration logic stopped after an ngspice reset
+    d_cosim left the outputs of cal_fsm at 0 after a ``reset`` in the same
+    ngspice session, so a second search in a control loop never finished. The
+    calibration bench therefore runs both searches in one transient, with a
+    second RST_N pulse between them.
