@@ -15,12 +15,13 @@ xb1 t1 tb1 TRIM1 VDD VSS trim_dac_bit_buffer
 xb0 t0 tb0 TRIM0 VDD VSS trim_dac_bit_buffer
 
 * steering, one cell per bit and one for the fixed unit on SNB
-xs4 u4 SN SNB t4 tb4 sae_on VDD VSS trim_dac_steer
-xs3 u3 SN SNB t3 tb3 sae_on VDD VSS trim_dac_steer
-xs2 u2 SN SNB t2 tb2 sae_on VDD VSS trim_dac_steer
-xs1 u1 SN SNB t1 tb1 sae_on VDD VSS trim_dac_steer
-xs0 u0 SN SNB t0 tb0 sae_on VDD VSS trim_dac_steer
-xsf uf SN SNB VSS VDD sae_on VDD VSS trim_dac_steer
+* switch width follows the bit's current, so every unit drain sits at one voltage
+xs4 u4 SN SNB t4 tb4 sae_on VDD VSS trim_dac_steer width=4.8u
+xs3 u3 SN SNB t3 tb3 sae_on VDD VSS trim_dac_steer width=2.4u
+xs2 u2 SN SNB t2 tb2 sae_on VDD VSS trim_dac_steer width=1.2u
+xs1 u1 SN SNB t1 tb1 sae_on VDD VSS trim_dac_steer width=0.6u
+xs0 u0 SN SNB t0 tb0 sae_on VDD VSS trim_dac_steer width=0.3u
+xsf uf SN SNB VSS VDD sae_on VDD VSS trim_dac_steer width=0.3u
 
 * unit sources, 0.25 uA each at l=1u
 xu4_0 u4 VBP VDD VDD trim_dac_unit
@@ -62,7 +63,7 @@ xp D VBP VDD VB sg13_lv_pmos w=0.15u l=1.1u
 .ends trim_dac_unit
 
 * t = 1 steers to SN, tb = 1 to SNB, both to VSS while SAE is low
-.subckt trim_dac_steer U SN SNB T TB SAE_ON VDD VSS
+.subckt trim_dac_steer U SN SNB T TB SAE_ON VDD VSS width=0.3u
 xnand_p1 g_sn T VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xnand_p2 g_sn SAE_ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xnand_n1 g_sn T mid_sn VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -71,9 +72,9 @@ xnandb_p1 g_snb TB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xnandb_p2 g_snb SAE_ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 xnandb_n1 g_snb TB mid_snb VSS sg13_lv_nmos w=0.3u l=0.13u
 xnandb_n2 mid_snb SAE_ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsw_sn SN g_sn U VDD sg13_lv_pmos w=0.5u l=0.13u
-xsw_snb SNB g_snb U VDD sg13_lv_pmos w=0.5u l=0.13u
-xsw_vss VSS SAE_ON U VDD sg13_lv_pmos w=0.5u l=0.13u
+xsw_sn SN g_sn U VDD sg13_lv_pmos w={width} l=0.13u
+xsw_snb SNB g_snb U VDD sg13_lv_pmos w={width} l=0.13u
+xsw_vss VSS SAE_ON U VDD sg13_lv_pmos w={width} l=0.13u
 .ends trim_dac_steer
 
 .subckt trim_dac_bit_buffer T TB IN VDD VSS
