@@ -16,17 +16,17 @@ xsharp1p sharp1   delay3 VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ restores a
 xsharp1n sharp1   delay3 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ as xsharp1p
 xsharp2p sharp2   sharp1 VDD VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ fan-out of about three
 xsharp2n sharp2   sharp1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1  $ as xsharp2p
-xstrobep strobe_b sharp2 VDD VDD sg13_lv_pmos w=4u    l=0.13u ng=2  $ drives the tail gate and four reset gates
-xstroben strobe_b sharp2 VSS VSS sg13_lv_nmos w=2u    l=0.13u ng=2  $ 40 ps falling edge fires the tail
+xstrobep strobe_b sharp2 VDD VDD sg13_lv_pmos w=2u    l=0.13u ng=1  $ drives the tail gate and four reset gates
+xstroben strobe_b sharp2 VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1  $ fast falling edge fires the tail
 
 * latch
-xtail tail  strobe_b VDD   VDD sg13_lv_pmos w=8u l=0.13u ng=2  $ low drop, so the pair sets the current
-xin1  node1 SN       tail  VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ 0.78 um2, about 3.5 mV pair vt sigma
-xin2  node2 SNB      tail  VDD sg13_lv_pmos w=6u l=0.13u ng=2  $ as xin1
-xcp1  out1  out2     node1 VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ larger gave more load than gain
-xcp2  out2  out1     node2 VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ as xcp1
-xcn1  out1  out2     VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ half of xcp, fastest regeneration in a sweep
-xcn2  out2  out1     VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ as xcn1
+xtail tail  strobe_b VDD   VDD sg13_lv_pmos w=2.5u l=0.13u ng=2  $ limits the pair overdrive, which raises the gain ahead of xcp
+xin1  node1 SN       tail  VDD sg13_lv_pmos w=8u   l=0.13u ng=2  $ 1.04 um2, about 3 mV pair vt sigma
+xin2  node2 SNB      tail  VDD sg13_lv_pmos w=8u   l=0.13u ng=2  $ as xin1
+xcp1  out1  out2     node1 VDD sg13_lv_pmos w=3u   l=0.13u ng=1  $ its vt mismatch reaches the input nearly undivided
+xcp2  out2  out1     node2 VDD sg13_lv_pmos w=3u   l=0.13u ng=1  $ as xcp1
+xcn1  out1  out2     VSS   VSS sg13_lv_nmos w=2u   l=0.2u  ng=1  $ 0.4 um2 for matching, lower vt than minimum length
+xcn2  out2  out1     VSS   VSS sg13_lv_nmos w=2u   l=0.2u  ng=1  $ as xcn1
 
 * reset low while the strobe is low
 xreset1 node1 strobe_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ small load, clears within the reset phase
@@ -37,32 +37,32 @@ xreset4 out2  strobe_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ as xreset1
 * output isolation
 * out1 and out2 drive only these inverters, whose outputs start high in every cycle.
 * a gate load that depends on the held state would give the latch hysteresis.
-xiso1p out1_b out1 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1  $ small load on out1
-xiso1n out1_b out1 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1  $ as xiso1p
-xiso2p out2_b out2 VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1  $ as xiso1p
-xiso2n out2_b out2 VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1  $ as xiso1p
+xiso1p out1_b out1 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1  $ small load on out1
+xiso1n out1_b out1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as xiso1p
+xiso2p out2_b out2 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1  $ as xiso1p
+xiso2n out2_b out2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as xiso1p
 
 * sr latch, q = nand(out2_b, qb) and qb = nand(out1_b, q)
-xq1 q        out2_b VDD      VDD sg13_lv_pmos w=0.8u l=0.13u ng=1  $ sets q as soon as out2 wins
-xq2 q        qb     VDD      VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ hold only
-xq3 q        out2_b q_stack  VSS sg13_lv_nmos w=0.8u l=0.13u ng=1  $ series pair
-xq4 q_stack  qb     VSS      VSS sg13_lv_nmos w=0.8u l=0.13u ng=1  $ as xq3
-xqb1 qb      out1_b VDD      VDD sg13_lv_pmos w=0.8u l=0.13u ng=1  $ as xq1
-xqb2 qb      q      VDD      VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ as xq2
-xqb3 qb      out1_b qb_stack VSS sg13_lv_nmos w=0.8u l=0.13u ng=1  $ as xq3
-xqb4 qb_stack q     VSS      VSS sg13_lv_nmos w=0.8u l=0.13u ng=1  $ as xq3
+xq1  q        out2_b VDD      VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ sets q as soon as out2 wins
+xq2  q        qb     VDD      VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ hold only
+xq3  q        out2_b q_stack  VSS sg13_lv_nmos w=1u   l=0.13u ng=1  $ series pair
+xq4  q_stack  qb     VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  $ as xq3
+xqb1 qb       out1_b VDD      VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ as xq1
+xqb2 qb       q      VDD      VDD sg13_lv_pmos w=0.3u l=0.13u ng=1  $ as xq2
+xqb3 qb       out1_b qb_stack VSS sg13_lv_nmos w=1u   l=0.13u ng=1  $ as xq3
+xqb4 qb_stack q      VSS      VSS sg13_lv_nmos w=1u   l=0.13u ng=1  $ as xq3
 
 * output driver
 * DOUT is a second nand of out2_b and qb, so a one reaches DOUT two gates after out2
-xout1 DOUT       out2_b VDD        VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ inverter load and wiring
-xout2 DOUT       qb     VDD        VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ as xout1
-xout3 DOUT       out2_b out_stack  VSS sg13_lv_nmos w=1.2u l=0.13u ng=1  $ as xout1
-xout4 out_stack  qb     VSS        VSS sg13_lv_nmos w=1.2u l=0.13u ng=1  $ as xout1
+xout1 DOUT      out2_b VDD       VDD sg13_lv_pmos w=0.8u l=0.13u ng=1  $ inverter load and wiring
+xout2 DOUT      qb     VDD       VDD sg13_lv_pmos w=0.8u l=0.13u ng=1  $ as xout1
+xout3 DOUT      out2_b out_stack VSS sg13_lv_nmos w=1u   l=0.13u ng=1  $ as xout1
+xout4 out_stack qb     VSS       VSS sg13_lv_nmos w=1u   l=0.13u ng=1  $ as xout1
 
-* mirror of the output driver on out1_b and q, for equal loads
-xdummy1 dummy       out1_b VDD         VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ as xout1
-xdummy2 dummy       q      VDD         VDD sg13_lv_pmos w=1.2u l=0.13u ng=1  $ as xout1
-xdummy3 dummy       out1_b dummy_stack VSS sg13_lv_nmos w=1.2u l=0.13u ng=1  $ as xout1
-xdummy4 dummy_stack q      VSS         VSS sg13_lv_nmos w=1.2u l=0.13u ng=1  $ as xout1
+* copy of the output driver on out1_b and q, for equal loads
+xdummy1 dummy       out1_b VDD         VDD sg13_lv_pmos w=0.8u l=0.13u ng=1  $ as xout1
+xdummy2 dummy       q      VDD         VDD sg13_lv_pmos w=0.8u l=0.13u ng=1  $ as xout1
+xdummy3 dummy       out1_b dummy_stack VSS sg13_lv_nmos w=1u   l=0.13u ng=1  $ as xout1
+xdummy4 dummy_stack q      VSS         VSS sg13_lv_nmos w=1u   l=0.13u ng=1  $ as xout1
 
 .ends strongarm_latch

@@ -2,10 +2,10 @@
 .subckt trim_dac SN SNB SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS
 
 * sense enable buffer
-xsae_n1 sae_b SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsae_p1 sae_b SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xsae_n2 sae_on sae_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-xsae_p2 sae_on sae_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xsae_n1 sae_b SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small load on SAE
+xsae_p1 sae_b SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ twice the nmos for even edges
+xsae_n2 sae_on sae_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ drives twelve nand gates and six VSS switches
+xsae_p2 sae_on sae_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ as xsae_n2
 
 * code buffers
 xb4 t4 tb4 TRIM4 VDD VSS trim_dac_bit_buffer
@@ -59,27 +59,27 @@ xuf_0 uf VBP VDD VDD trim_dac_unit
 .ends trim_dac
 
 .subckt trim_dac_unit D VBP VDD VB
-xp D VBP VDD VB sg13_lv_pmos w=0.15u l=1.1u
+xp D VBP VDD VB sg13_lv_pmos w=0.15u l=1.1u  $ 0.25 uA, the narrow device conducts more than its w/l suggests
 .ends trim_dac_unit
 
 * t = 1 steers to SN, tb = 1 to SNB, both to VSS while SAE is low
 .subckt trim_dac_steer U SN SNB T TB SAE_ON VDD VSS width=0.3u
-xnand_p1 g_sn T VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xnand_p2 g_sn SAE_ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xnand_n1 g_sn T mid_sn VSS sg13_lv_nmos w=0.3u l=0.13u
-xnand_n2 mid_sn SAE_ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xnandb_p1 g_snb TB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xnandb_p2 g_snb SAE_ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xnandb_n1 g_snb TB mid_snb VSS sg13_lv_nmos w=0.3u l=0.13u
-xnandb_n2 mid_snb SAE_ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xsw_sn SN g_sn U VDD sg13_lv_pmos w={width} l=0.13u
-xsw_snb SNB g_snb U VDD sg13_lv_pmos w={width} l=0.13u
-xsw_vss VSS SAE_ON U VDD sg13_lv_pmos w={width} l=0.13u
+xnand_p1 g_sn T VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ minimum gate, the switch gates are small
+xnand_p2 g_sn SAE_ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ as xnand_p1
+xnand_n1 g_sn T mid_sn VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xnand_p1
+xnand_n2 mid_sn SAE_ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xnand_p1
+xnandb_p1 g_snb TB VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ as xnand_p1
+xnandb_p2 g_snb SAE_ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ as xnand_p1
+xnandb_n1 g_snb TB mid_snb VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xnand_p1
+xnandb_n2 mid_snb SAE_ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xnand_p1
+xsw_sn SN g_sn U VDD sg13_lv_pmos w={width} l=0.13u  $ width set by the bit's current
+xsw_snb SNB g_snb U VDD sg13_lv_pmos w={width} l=0.13u  $ as xsw_sn
+xsw_vss VSS SAE_ON U VDD sg13_lv_pmos w={width} l=0.13u  $ parks the units while SAE is low
 .ends trim_dac_steer
 
 .subckt trim_dac_bit_buffer T TB IN VDD VSS
-xn1 TB IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xp1 TB IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-xn2 T TB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xp2 T TB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+xn1 TB IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum input load on TRIM
+xp1 TB IN VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ twice the nmos for even edges
+xn2 T TB VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xn1
+xp2 T TB VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ as xp1
 .ends trim_dac_bit_buffer
