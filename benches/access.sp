@@ -1,5 +1,5 @@
 access: calibration, then reads of both states on the nearest and farthest rows
-.model cal_fsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_fsm.vvp"]
+.model cal_fsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_fsm.vvp"] delay=10p
 .include $ROOT/benches/include/cal_fsm_cosim.spice
 .include $ROOT/benches/stimulus/access.spice
 .include $ROOT/benches/include/column_drivers.spice

@@ -1,5 +1,5 @@
 calibration: SAR search against an exhaustive sweep, with a known data-line current
-.model cal_fsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_fsm.vvp"]
+.model cal_fsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_fsm.vvp"] delay=10p
 .include $ROOT/benches/include/cal_fsm_cosim.spice
 .include $ROOT/benches/stimulus/calibration.spice
 .include $ROOT/benches/include/column_drivers.spice

@@ -1,5 +1,5 @@
 column: power-up calibration, then a pattern written and read back in all 32 cells
-.model cal_fsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_fsm.vvp"]
+.model cal_fsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_fsm.vvp"] delay=10p
 .include $ROOT/benches/include/cal_fsm_cosim.spice
 .include $ROOT/benches/stimulus/column.spice
 .include $ROOT/benches/include/column_drivers.spice

@@ -21,7 +21,7 @@ def circuit(header, netlist, stimulus_file, itest_ua):
     lines = [f".include {header}",
              f".include {netlist}",
              f".include {standard_cells()}",
-             f'.model cal_fsm_logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/logic/cal_fsm.vvp"]',
+             f'.model cal_fsm_logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/logic/cal_fsm.vvp"] delay=10p',
              f".include {ROOT}/benches/include/cal_fsm_cosim.spice",
              f".include {stimulus_file}",
              f".include {ROOT}/benches/include/trim_from_logic.spice",

@@ -1,5 +1,5 @@
 supply: back-to-back reads at 100 MHz after calibration, average column current
-.model cal_fsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_fsm.vvp"]
+.model cal_fsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_fsm.vvp"] delay=10p
 .include $ROOT/benches/include/cal_fsm_cosim.spice
 .include $ROOT/benches/stimulus/supply.spice
 .include $ROOT/benches/include/column_drivers.spice

@@ -29,6 +29,31 @@ DAC step almost twice its value
     loads predicts. The unit length was raised to 1.1 um. The step is now
     measured at every corner by the calibration bench.
 
+StrongARM latch
+---------------
+
+Latch hysteresis
+    A +2 mV input read 0 right after a one (latch bench at tt). The SR latch's
+    NMOS were driven directly from the latch outputs, so the outputs' gate
+    load depended on the held state. Isolation inverters now drive the SR
+    latch, and their outputs start high in every cycle.
+
+Slow path to DOUT
+    A NOR SR latch with a series PMOS stack took 230 ps from the decision to
+    DOUT. It was replaced by a NAND SR latch, and DOUT is a second NAND of the
+    set input and QB, so a one reaches DOUT two gates after the decision. The
+    unequal load this gave the two outputs was balanced with a copy of the
+    output NAND.
+
+Latch offset too large
+    30 fixed-seed mismatch runs at tt gave 9.7 mV sigma against the 6 mV of
+    the offset budget. The 8 um tail gave the input pair so much overdrive that
+    its gain ahead of regeneration was about one, and runs with mismatch on one
+    device group at a time showed the cross-coupled PMOS dominating. The tail
+    was cut to 2.5 um, the input pair widened to 8 um, the cross-coupled PMOS
+    to 3 um and the NMOS to 2 um by 0.2 um. The same runs give 6.1 mV sigma, at
+    the cost of the decision time (228 ps against 175 ps at tt for 30 mV).
+
 Bitcell, mux and precharge
 --------------------------
 
@@ -55,6 +80,12 @@ A post script sampled a run of another sequence
     After the column sequence was shortened, the post script rebuilt the new
     sequence and sampled an older run of the old one. It now checks that the
     run ends exactly where its sequence ends, and fails otherwise.
+
+TRIM arrived 1.1 ns after the clock
+    d_cosim delays its outputs by 1 ns unless its model sets ``delay``, so TRIM
+    settled only 0.4 ns before SAE, close to the comparison it must precede.
+    Every bench now sets ``delay=10p``, and TRIM follows CLK by 0.1 ns through
+    the bench's kit buffer.
 
 The calibration logic stopped after an ngspice reset
     d_cosim left the outputs of cal_fsm at 0 after a ``reset`` in the same

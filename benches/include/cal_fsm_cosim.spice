@@ -1,6 +1,8 @@
 * the deck must carry the model line itself, since signoff fills in $ROOT only in
 * the deck's own text, and must include the kit's sg13g2_stdcell.spice:
 * .model cal_fsm_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/cal_fsm.vvp"] delay=10p
+* without delay, d_cosim holds its outputs back by 1 ns, which moves TRIM to within
+* 0.4 ns of SAE
 
 .subckt cal_fsm_cosim CLK RST_N DECISION TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_DONE VDDB VSSB vdd=1.2
 
