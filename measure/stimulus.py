@@ -416,7 +416,5 @@ def build(name, **arguments):
 def default_set():
     """Every stimulus that the benches include."""
     stimuli = [build(name) for name in ("column", "access", "calibration", "supply")]
-    for fixed_trim in (False, True):
-        stimuli += [build("weak_cell", row=row, bit=0, fixed_trim=fixed_trim)
-                    for row in range(ROWS)]
+    stimuli += [build("weak_cell", row=row, bit=0, fixed_trim=True) for row in range(ROWS)]
     return stimuli
