@@ -215,7 +215,7 @@ def test_committed_files_are_current():
         [sys.executable, str(ROOT / "scripts" / "make_stimulus.py"), "--check"],
         capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
-    assert len(default_set()) == 36
+    assert len(default_set()) == 4 + 16
 
 
 def test_ngspice_plays_the_file(tmp_path):
