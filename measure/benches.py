@@ -215,6 +215,11 @@ def calibration_figures(folder, vdd):
         figures[f"sar_code_{label}"] = code
         figures[f"flip_point_{label}"] = sweep.flip_point
 
+    # a sweep that never flips means the DAC cannot reach the test current,
+    # so the step found from it is only an upper bound
+    for flip, current in zip(flips, CALIBRATION_TEST_UA):
+        if flip in (0, 32):
+            notes.append(f"the DAC range does not reach {current:+g} uA; the step printed is an upper bound")
     step = (CALIBRATION_TEST_UA[0] - CALIBRATION_TEST_UA[1]) / (flips[1] - flips[0]) \
         if flips[1] != flips[0] else float("inf")
     figures = {
