@@ -1,0 +1,175 @@
+# isobit-sense read column
+
+A self-calibrating current-mode SRAM read column for the IHP SG13G2 process,
+designed at transistor level on the kit's sg13_lv devices for 1.08 to 1.32 V
+and -20 to 100 C. It holds two bitline pairs of 16 6T cells on 16 shared word
+lines, a read-only 2:1 PMOS column mux and one clamped-bitline current sense
+amplifier. PMOS common-gate clamps, biased from a quarter-size replica, hold
+both data lines at one level and pass the cell current into triode NMOS sinks.
+A PMOS-input StrongARM latch resolves the sense-node difference, and an SR
+latch holds DOUT until the next strobe. A 5-bit offset-binary current DAC
+across the sense nodes (code 16 is zero, 0.5 uA a step) cancels the
+amplifier's offset, and its code is found by a SAR search in the calibration
+logic (cal_fsm) once after power-up, with the word lines off.
+
+## Block diagram
+
+```
+ WL[15:0] ─────────────┬───────────────────────┐
+             ┌─────────┴─────────┐   ┌─────────┴─────────┐
+             │ 16 x bitcell      │   │ 16 x bitcell      │
+             │ precharge         │   │ precharge         │
+             │ write_driver      │   │ write_driver      │
+             └─BL0──────────BLB0─┘   └─BL1──────────BLB1─┘
+                         └──── column_mux ────┘      SEL[1:0], WE
+                                DL │    │ DLB
+             ┌─────────────────────┴────┴─────────────────┐
+  SAE ──────►│ sense_frontend   loads, clamp switches,    │
+  PRE_B,EQ_B►│   clamps, replica, sinks, reference, MIM   │
+  TRIM[4:0] ►│ trim_dac ─────────► SN │    │ SNB          │
+             │ strongarm_latch   strobe delay, latch, SR  │──► DOUT
+             └─────────────────────────────────────────────┘
+  CLK, RST_N, DOUT ──► cal_fsm ──► TRIM[4:0], CAL_DONE
+```
+
+## Results
+
+Every figure below is from one run of `signoff run signoff/read_column.toml`
+on 2026-12-25 (52 minutes on 8 cores), on the schematic at the five corners of
+the specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
+100 C), sf_cold (1.08 V, -20 C) and fs_cold (1.32 V, -20 C). The offset rows
+use fixed-seed mismatch samples at tt and ss_hot. Nothing is drawn or
+extracted yet, and there is no model yet.
+
+| Row | Limit | Worst | Where | View |
+|---|---|---|---|---|
+| column: calibrate, write and read 32 cells, bit errors | 0 | 0 | every corner | schematic |
+| access time, WL 50% to DOUT 50% | 2.5 ns | 2.06 ns | ss_hot (1.30 ns at tt) | schematic |
+| access time at tt, stretch | 1.8 ns | 1.30 ns | tt | schematic |
+| weak cell, 3 sigma weak access and pull-down, bit errors | 0 | 0 | every corner | schematic |
+| bitline differential at the strobe | 200 mV | 86 mV | fs_cold | schematic |
+| calibration cycles | 20 | 6 | every corner | schematic |
+| calibration code against the exhaustive sweep | 1 LSB | 0 LSB | every corner | schematic |
+| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.52 uA | tt | schematic |
+| residual offset, 64 samples at tt, stretch | 1 uA | 0.70 uA | tt | schematic |
+| offset before trim, printed only | none | 7.5 uA | tt | schematic |
+| supply current, back-to-back reads at 100 MHz | 120 uA | 99.5 uA | tt | schematic |
+| trim DAC step (the project's own row) | 0.4 to 0.6 uA | 0.31 uA, not met | ss_cold and ss_hot | schematic |
+| model agreement | 15% | not built | | model |
+| calibration logic bench, reset test and flow | | not built | | |
+
+At ss_cold and ss_hot the DAC cannot reach the +5 and -5 uA test currents of
+the calibration bench, so its range there is under 5 uA each way and the step
+printed is an upper bound. The row stands in `signoff/pending` with the parts
+not built yet.
+
+The same run also printed these figures of the access bench (worst corner):
+load V_DS at the strobe 0.29 V (ss_hot), clamp V_SG 0.66 V (fs_cold), sense
+node 0.23 V (ss_hot), data-line settling 0.47 ns after WL (ss_cold),
+development after settling 0.37 ns (fs_cold), sense-node difference at the
+strobe 38 mV (ss_cold), VBP and VCLAMP deviation at the strobe 17.5 and
+18.3 mV (fs_cold), and SAE-to-WL skew 15 ps.
+
+### Bench run times
+
+Each bench was also run alone with `signoff sim` at tt on this machine, with
+other jobs sharing its cores, beside the plan's estimate.
+
+| Bench | Plan | Measured at tt |
+|---|---|---|
+| column | 4 min | 17.3 min |
+| access | 2 min | 3.3 min |
+| weak_cell | 3 min | 4.7 min |
+| calibration | 2 min | 10.2 min |
+| offset | 0.7 min a sample | 2.2 min for one sample |
+| supply | 2 min | 2.8 min |
+
+The whole sign-off run takes 52 minutes on 8 cores, above the 30 minutes that
+CI aims at. The offset bench (94 samples) and the five column runs take most
+of it.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| WL[15:0] | input | word lines, active high |
+| PRE_B | input | precharge of the selected pair and the data lines, active low |
+| EQ_B | input | equalize of the selected pair and the data lines, active low |
+| SEL[1:0] | input | column select, one-hot, active high; an unselected pair stays precharged |
+| WE, DIN | input | write enable and write data |
+| SAE | input | sense enable; switches the clamp branches, and the DAC between the sense nodes and VSS |
+| TRIM[4:0] | input | trim code, offset binary, 16 is zero |
+| DOUT | output | read data, one when the cell holds one on its BL side; held until the next strobe |
+
+| cal_fsm port | Direction | Function |
+|---|---|---|
+| CLK | input | 100 MHz |
+| RST_N | input | power-up reset, active low; the search starts when it is released |
+| DECISION | input | DOUT of the column |
+| TRIM[4:0] | output | 10000 in reset, trial codes during the search, final code after it |
+| CAL_DONE | output | low in reset, high once the code is final |
+
+## Timing
+
+A cycle is 10 ns. Times are from the cycle start at the macro's pins, and
+every bench drives them through kit standard-cell buffers from 50 ps edges.
+
+| Event | Time |
+|---|---|
+| CLK rises; cal_fsm samples DOUT and updates TRIM | 0 ns |
+| PRE_B and EQ_B rise | 1.0 ns |
+| SAE and WL rise together (a write raises WE and WL, and SAE stays low) | 1.5 ns |
+| DOUT valid, worst corner | before 4.0 ns |
+| SAE, WL and WE fall | 4.5 ns |
+| PRE_B and EQ_B fall, CLK falls | 5.0 ns |
+
+CLK must rise while SAE is low, so that TRIM settles before the comparison
+starts. The benches leave 1.5 ns from CLK to SAE and about 6 ns from DOUT to
+the next CLK. cal_fsm has no reset synchronizer, so RST_N must be released
+away from a rising CLK edge (the benches release it 3 ns before one). A calibration comparison is a read cycle with every word line low
+and column 0 selected. cal_fsm discards the first DECISION after reset, because
+DOUT then holds the SR latch's power-up state, and clears the trial bit when
+DECISION is one. The code is final after six clock edges and is held until the
+next reset. RST_N must be released after the bias lines have settled.
+
+## Design notes
+
+The reference current is set by a 540-square rppd resistor on a diode-connected
+PMOS, and is mirrored to the loads (twelve times), the replica branch at a
+quarter of the load current and the 32 DAC units. The reference, the replica
+and the DAC units run continuously, and kit MIM capacitors hold the load gate
+line VBP (about 1 pF) and VCLAMP (about 0.5 pF). SAE opens a PMOS switch in series with each clamp source, so
+the load branches conduct only while SAE is high. The sinks stay on, which
+holds the sense nodes at VSS between reads, and the data lines settle from VDD
+in about 0.4 ns after the word line. The strobe is SAE delayed by an inverter
+chain inside strongarm_latch.
+
+## Getting started
+
+The project needs these tools on PATH: ngspice 45 with OSDI, Icarus Verilog
+13, GNU make, Python 3.10 or newer (numpy, scipy and pytest are installed by
+the Makefile into build/venv), the IHP SG13G2 PDK under `$PDK_ROOT`, and
+`signoff`, the sign-off command that judges every figure of the specification.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failing item stands in `signoff/pending` with its reason.
+
+On a fresh clone, with those tools installed:
+
+    make column     # builds everything, then calibrates, writes and reads the whole column at typical
+    make test       # pytest, then signoff run on every configuration in signoff/
+
+`.ci/run` installs the system packages, builds from source and runs `make test`,
+which takes about an hour on 8 cores.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block; read_column.spice is generated by scripts/make_read_column.py |
+| logic/ | cal_fsm.sv, the SAR calibration logic |
+| benches/ | ngspice decks, the two command benches (weak_cell.py, offset.py) and their shared includes; benches/stimulus/ is generated by scripts/make_stimulus.py |
+| measure/ | Python measurements: waveform reading, crossings, bit checks, sweep analysis, offset search, bench stimulus |
+| tests/ | pytest cases; tests/cases/ holds inputs the project wrote itself |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| doc/ | design review and design failures |
