@@ -8,7 +8,7 @@ xn2 out mid VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1  $ as xn1
 .subckt strongarm_latch SN SNB SAE DOUT VDD VSS
 
 * strobe delay
-* each pair adds about 0.25 ns at tt, so the strobe is moved by adding or removing pairs
+* each pair adds about 0.28 ns at tt, so the strobe is moved by adding or removing pairs
 xdelay1 SAE    delay1 VDD VSS strongarm_latch_delay_pair
 xdelay2 delay1 delay2 VDD VSS strongarm_latch_delay_pair
 xdelay3 delay2 delay3 VDD VSS strongarm_latch_delay_pair
