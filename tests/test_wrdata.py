@@ -1,4 +1,8 @@
+import functools
 import math
+import shutil
+import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -7,12 +11,24 @@ import pytest
 from measure import MeasureError, crossing, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
-SAMPLE = CASES / "wrdata_rc.txt"
+
+
+@functools.lru_cache(maxsize=None)
+def sample():
+    """The sample table, written by ngspice itself so the reader meets its real format."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    folder = Path(tempfile.mkdtemp(prefix="wrdata_"))
+    shutil.copy(CASES / "wrdata_rc.sp", folder / "wrdata_rc.sp")
+    result = subprocess.run(["ngspice", "-b", "wrdata_rc.sp"], cwd=folder,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "wrdata_rc.txt"
 RC_NS = 1.0
 
 
 def sample_text():
-    return SAMPLE.read_text()
+    return sample().read_text()
 
 
 def write(tmp_path, text, name="broken.txt"):
@@ -24,7 +40,7 @@ def write(tmp_path, text, name="broken.txt"):
 # real ngspice output
 
 def test_sample_reads_every_vector():
-    waveforms = read_wrdata(SAMPLE, required=["v(in)", "v(out)", "i(V_in)"])
+    waveforms = read_wrdata(sample(), required=["v(in)", "v(out)", "i(V_in)"])
     assert waveforms.names == ("time", "v(in)", "v(out)", "i(V_in)")
     assert len(waveforms.time) == len(sample_text().splitlines()) - 1
     assert waveforms.time[0] == 0.0
@@ -32,7 +48,7 @@ def test_sample_reads_every_vector():
 
 
 def test_names_match_without_case_or_v():
-    waveforms = read_wrdata(SAMPLE)
+    waveforms = read_wrdata(sample())
     assert waveforms["out"] is waveforms["v(out)"]
     assert waveforms["V(OUT)"] is waveforms["v(out)"]
     assert waveforms["i(v_in)"] is waveforms["i(V_in)"]
@@ -40,7 +56,7 @@ def test_names_match_without_case_or_v():
 
 
 def test_sample_edges_at_known_times():
-    waveforms = read_wrdata(SAMPLE)
+    waveforms = read_wrdata(sample())
     t = waveforms.time
 
     # the source ramp is linear, so interpolation is exact
@@ -55,7 +71,7 @@ def test_sample_edges_at_known_times():
 
 
 def test_source_current_is_negative_while_charging():
-    waveforms = read_wrdata(SAMPLE)
+    waveforms = read_wrdata(sample())
     index = np.searchsorted(waveforms.time, 1.5e-9)
     assert waveforms["i(V_in)"][index] < 0
 
@@ -177,7 +193,7 @@ def test_repeated_time(tmp_path):
 
 def test_missing_vector_named():
     with pytest.raises(MeasureError, match="'v\\(dout\\)'.*it has time, v\\(in\\)"):
-        read_wrdata(SAMPLE, required=["v(in)", "v(dout)"])
-    waveforms = read_wrdata(SAMPLE)
+        read_wrdata(sample(), required=["v(in)", "v(dout)"])
+    waveforms = read_wrdata(sample())
     with pytest.raises(MeasureError, match="wrdata_rc.txt: no vector 'sae'"):
         waveforms["sae"]
