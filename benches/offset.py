@@ -5,6 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import MeasureError, find_threshold, logic_level, read_wrdata, value_at  # noqa: E402
 from measure import stimulus  # noqa: E402
+from measure.benches import trim_code  # noqa: E402
 from measure.run import ROOT, environment, ngspice, standard_cells  # noqa: E402
 
 CALIBRATION_CYCLES = 8
@@ -85,13 +86,7 @@ class Sample:
         end = sequence.stop_time
         if logic_level(value_at(waves.time, waves["v(cal_done)"], end), self.vdd) != 1:
             raise MeasureError("CAL_DONE is not high after the calibration cycles")
-        code = 0
-        for bit in range(4, -1, -1):
-            level = logic_level(value_at(waves.time, waves[f"v(trim{bit})"], end), self.vdd)
-            if level is None:
-                raise MeasureError(f"TRIM{bit} is undecided after calibration")
-            code = 2 * code + level
-        return code
+        return trim_code(waves, end, self.vdd)
 
     def decide(self, code, itest_ua):
         # the first comparison sets up the history of a calibration cycle; the

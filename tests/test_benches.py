@@ -1,0 +1,54 @@
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure import stimulus
+from measure.benches import matching, settled_since, trim_code
+from measure.wrdata import Waveforms
+
+VDD = 1.2
+
+
+def table(time, **vectors):
+    names = ["time"] + list(vectors)
+    columns = {name: np.asarray(values, dtype=float) for name, values in vectors.items()}
+    return Waveforms("synthetic.txt", names, np.asarray(time, dtype=float), columns)
+
+
+def test_trim_code_reads_msb_first():
+    high, low = VDD, 0.0
+    # 10110 is 22; 01001 would be 9 if the bit order were swapped
+    waves = table([0.0, 1.0], **{
+        "v(trim4)": [high, high], "v(trim3)": [low, low], "v(trim2)": [high, high],
+        "v(trim1)": [high, high], "v(trim0)": [low, low]})
+    assert trim_code(waves, 0.5, VDD) == 22
+
+
+def test_trim_code_undecided_bit_fails():
+    waves = table([0.0, 1.0], **{f"v(trim{bit})": [0.0, 0.0] for bit in range(5)})
+    waves._columns["v(trim2)"] = np.array([0.6, 0.6])
+    with pytest.raises(MeasureError, match="TRIM2 is undecided"):
+        trim_code(waves, 0.5, VDD)
+
+
+def test_settled_since_finds_the_last_excursion():
+    t = np.linspace(0.0, 10.0, 1001)
+    v = np.where(t < 3.0, 1.0, 0.5)
+    v = np.where((t > 6.0) & (t < 6.5), 0.6, v)
+    # 0.6 is outside a 50 mV band about 0.5, so settling ends after 6.5, not at 3
+    assert settled_since(t, v, 9.0, 0.05, 0.0) == pytest.approx(6.5, abs=0.011)
+    assert settled_since(t, v, 9.0, 0.2, 0.0) == pytest.approx(3.0, abs=0.011)
+
+
+def test_settled_since_already_settled():
+    t = np.linspace(0.0, 1.0, 11)
+    assert settled_since(t, np.ones_like(t), 0.9, 0.01, 0.2) == pytest.approx(0.2)
+
+
+def test_run_must_end_with_its_sequence():
+    sequence = stimulus.build("supply")
+    short = table([0.0, sequence.stop_time / 2], **{"v(dout)": [0.0, 0.0]})
+    with pytest.raises(MeasureError, match="ends at"):
+        matching(short, sequence)
+    whole = table([0.0, sequence.stop_time], **{"v(dout)": [0.0, 0.0]})
+    assert matching(whole, sequence) is whole
