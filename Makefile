@@ -22,8 +22,9 @@ netlist: circuits/read_column.spice
 circuits/read_column.spice: scripts/make_read_column.py
 	$(PYTHON) scripts/make_read_column.py
 
-stimulus: measure/stimulus.py scripts/make_stimulus.py
-	$(PYTHON) scripts/make_stimulus.py
+# the stimulus generator imports the measurement package, so it needs the venv
+stimulus: venv measure/stimulus.py scripts/make_stimulus.py
+	$(VENV)/bin/python scripts/make_stimulus.py
 
 venv: $(VENV)/.installed
 
