@@ -49,7 +49,7 @@ def circuit(header, netlist, stimulus_file, itest_ua):
              f"cblb1 blb1 0 {BITLINE_FARAD}",
              "xmux bl0 blb0 bl1 blb1 dl dlb sel0 sel1 we vdd 0 column_mux",
              "xfe dl dlb sn snb sae pre_b eq_b vbp vdd 0 sense_frontend",
-             "xdac sn snb sae trim4 trim3 trim2 trim1 trim0 vbp vdd 0 trim_dac",
+             "xdac sn snb sae trim4 trim3 trim2 trim1 trim0 vdd 0 trim_dac",
              "xsa sn snb sae dout vdd 0 strongarm_latch",
              "",
              "* test current while a word line would be high; positive draws from DLB and reads as a one",

@@ -1,5 +1,23 @@
 * 5-bit offset-binary current trim across the sense nodes
-.subckt trim_dac SN SNB SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBP VDD VSS
+.subckt trim_dac SN SNB SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+
+* unit reference
+* a threshold-difference loop: the short diode's higher threshold, less the
+* long device's, stands across the resistor, so the unit current holds over
+* supply, process and temperature where a VDD - V_SG reference loses half
+xref_pd VBD VBD VDD VDD sg13_lv_pmos w=0.6u l=1.1u ng=4  $ four unit fingers, so the units mirror it exactly
+xref_pm VBN VBD VDD VDD sg13_lv_pmos w=0.6u l=1.1u ng=4  $ as xref_pd
+xref_nd VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.13u  $ short channel for the high threshold, 4 um for 5 mV sigma
+xref_ns VBD VBN ref_s VSS sg13_lv_nmos w=8u l=2u  $ long channel for the low threshold
+xref_r ref_s VSS VSS rppd w=0.5u l=280u  $ 560 squares, 0.14 V at about 1 uA
+xref_c VDD VBD cap_cmim w=10u l=10u  $ about 0.15 pF against the steering kicks on the unit gates
+
+* start-up
+* the sense inverter switches near 0.16 V, well below every running VBN, so
+* the start-up device is off in operation and the pull-up draws about 0.1 uA
+xstart_p start VBN VDD VDD sg13_lv_pmos w=0.15u l=20u  $ weak pull-up
+xstart_n start VBN VSS VSS sg13_lv_nmos w=4u l=1u  $ long and wide, so it wins at any running VBN
+xstart VBD start VSS VSS sg13_lv_nmos w=0.15u l=1u  $ pulls VBD down out of the zero-current state
 
 * sense enable buffer
 xsae_n1 sae_b SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small load on SAE
@@ -23,43 +41,43 @@ xs1 u1 SN SNB t1 tb1 sae_on VDD VSS trim_dac_steer width=0.6u
 xs0 u0 SN SNB t0 tb0 sae_on VDD VSS trim_dac_steer width=0.3u
 xsf uf SN SNB VSS VDD sae_on VDD VSS trim_dac_steer width=0.3u
 
-* unit sources, 0.25 uA each at l=1u
-xu4_0 u4 VBP VDD VDD trim_dac_unit
-xu4_1 u4 VBP VDD VDD trim_dac_unit
-xu4_2 u4 VBP VDD VDD trim_dac_unit
-xu4_3 u4 VBP VDD VDD trim_dac_unit
-xu4_4 u4 VBP VDD VDD trim_dac_unit
-xu4_5 u4 VBP VDD VDD trim_dac_unit
-xu4_6 u4 VBP VDD VDD trim_dac_unit
-xu4_7 u4 VBP VDD VDD trim_dac_unit
-xu4_8 u4 VBP VDD VDD trim_dac_unit
-xu4_9 u4 VBP VDD VDD trim_dac_unit
-xu4_10 u4 VBP VDD VDD trim_dac_unit
-xu4_11 u4 VBP VDD VDD trim_dac_unit
-xu4_12 u4 VBP VDD VDD trim_dac_unit
-xu4_13 u4 VBP VDD VDD trim_dac_unit
-xu4_14 u4 VBP VDD VDD trim_dac_unit
-xu4_15 u4 VBP VDD VDD trim_dac_unit
-xu3_0 u3 VBP VDD VDD trim_dac_unit
-xu3_1 u3 VBP VDD VDD trim_dac_unit
-xu3_2 u3 VBP VDD VDD trim_dac_unit
-xu3_3 u3 VBP VDD VDD trim_dac_unit
-xu3_4 u3 VBP VDD VDD trim_dac_unit
-xu3_5 u3 VBP VDD VDD trim_dac_unit
-xu3_6 u3 VBP VDD VDD trim_dac_unit
-xu3_7 u3 VBP VDD VDD trim_dac_unit
-xu2_0 u2 VBP VDD VDD trim_dac_unit
-xu2_1 u2 VBP VDD VDD trim_dac_unit
-xu2_2 u2 VBP VDD VDD trim_dac_unit
-xu2_3 u2 VBP VDD VDD trim_dac_unit
-xu1_0 u1 VBP VDD VDD trim_dac_unit
-xu1_1 u1 VBP VDD VDD trim_dac_unit
-xu0_0 u0 VBP VDD VDD trim_dac_unit
-xuf_0 uf VBP VDD VDD trim_dac_unit
+* unit sources
+xu4_0 u4 VBD VDD VDD trim_dac_unit
+xu4_1 u4 VBD VDD VDD trim_dac_unit
+xu4_2 u4 VBD VDD VDD trim_dac_unit
+xu4_3 u4 VBD VDD VDD trim_dac_unit
+xu4_4 u4 VBD VDD VDD trim_dac_unit
+xu4_5 u4 VBD VDD VDD trim_dac_unit
+xu4_6 u4 VBD VDD VDD trim_dac_unit
+xu4_7 u4 VBD VDD VDD trim_dac_unit
+xu4_8 u4 VBD VDD VDD trim_dac_unit
+xu4_9 u4 VBD VDD VDD trim_dac_unit
+xu4_10 u4 VBD VDD VDD trim_dac_unit
+xu4_11 u4 VBD VDD VDD trim_dac_unit
+xu4_12 u4 VBD VDD VDD trim_dac_unit
+xu4_13 u4 VBD VDD VDD trim_dac_unit
+xu4_14 u4 VBD VDD VDD trim_dac_unit
+xu4_15 u4 VBD VDD VDD trim_dac_unit
+xu3_0 u3 VBD VDD VDD trim_dac_unit
+xu3_1 u3 VBD VDD VDD trim_dac_unit
+xu3_2 u3 VBD VDD VDD trim_dac_unit
+xu3_3 u3 VBD VDD VDD trim_dac_unit
+xu3_4 u3 VBD VDD VDD trim_dac_unit
+xu3_5 u3 VBD VDD VDD trim_dac_unit
+xu3_6 u3 VBD VDD VDD trim_dac_unit
+xu3_7 u3 VBD VDD VDD trim_dac_unit
+xu2_0 u2 VBD VDD VDD trim_dac_unit
+xu2_1 u2 VBD VDD VDD trim_dac_unit
+xu2_2 u2 VBD VDD VDD trim_dac_unit
+xu2_3 u2 VBD VDD VDD trim_dac_unit
+xu1_0 u1 VBD VDD VDD trim_dac_unit
+xu1_1 u1 VBD VDD VDD trim_dac_unit
+xu0_0 u0 VBD VDD VDD trim_dac_unit
+xuf_0 uf VBD VDD VDD trim_dac_unit
 .ends trim_dac
 
-.subckt trim_dac_unit D VBP VDD VB
-xp D VBP VDD VB sg13_lv_pmos w=0.15u l=1.1u  $ 0.25 uA, the narrow device conducts more than its w/l suggests
+.subckt trim_dac_unit D VBD VDD VB
+xp D VBD VDD VB sg13_lv_pmos w=0.15u l=1.1u  $ one finger of the reference device, 0.25 uA
 .ends trim_dac_unit
 
 * t = 1 steers to SN, tb = 1 to SNB, both to VSS while SAE is low

@@ -22,8 +22,8 @@ Plan review
      - A bias gated by SAE restarts in every read; the load gate line, VCLAMP
        and the DAC drains cannot settle within the SAE window.
      - serious
-     - The reference (4 uA), the quarter-size replica (12 uA) and the 32 DAC
-       units (8 uA) run continuously. VBP and VCLAMP are held by kit MIM
+     - The reference (4 uA), the quarter-size replica (12 uA), the DAC's own
+       reference (about 2 uA) and the 32 DAC units (8 uA) run continuously. VBP and VCLAMP are held by kit MIM
        capacitors. SAE switches only branch currents: a PMOS switch in series
        with each clamp source, and the DAC steering, which sends every unit to
        VSS while SAE is low.
@@ -121,9 +121,12 @@ Second review of the plan
        start empty at power-up.
      - The held-line form is not used. The reference and the replica run
        continuously and SAE gates only the branch currents. RST_N must be
-       released after the bias has settled.
-     - supply counts the continuous current. A power-up settling run is not
-       built yet.
+       released no sooner than 1 us after VDD reaches 99% of its level.
+     - supply counts the continuous current. startup ramps VDD in 10 us and in
+       100 ns at every corner, and the project's own ``bias_startup`` row
+       holds the settling of VBP, VCLAMP and the DAC gate line to 1 us. No
+       bench reads after an idle period yet, and that case stands in the
+       pending list.
    * - 3
      - TRIM can change while a comparison is under way, because the CLK edge
        is not placed within the read cycle.
@@ -139,7 +142,11 @@ Second review of the plan
      - calibration at every corner.
    * - 5
      - A resistor-set reference loses DAC range at ss_cold.
-     - The DAC step is measured from the flip points of the two sweeps, and
-       both end currents follow from it.
-     - calibration prints ``dac_step_ua``, ``dac_low_ua`` and ``dac_high_ua``,
-       and the project's own ``dac_step`` row holds the step to 0.4 to 0.6 uA.
+     - The case held: the sweeps never flipped at ss_cold and ss_hot. The DAC
+       now has its own threshold-difference reference, whose unit current
+       holds over supply, process and temperature. The step is measured from
+       the flip points of the two sweeps, and both end currents are
+       extrapolated from it.
+     - calibration prints ``dac_step_ua``, ``dac_low_ua`` and ``dac_high_ua``
+       at every corner, and the project's own ``dac_step`` row holds the step
+       to 0.4 to 0.6 uA.

@@ -4,8 +4,8 @@ Design failures
 Each failure met while designing the column, with its cause and its fix. The
 runs named are schematic runs at the corner given.
 
-Sense front end
----------------
+Sense front end and trim DAC
+----------------------------
 
 Sense nodes started every read from VDD
     With the sinks gated by SAE, the clamps charged SN and SNB to VDD through
@@ -28,6 +28,22 @@ DAC step almost twice its value
     because the narrow device conducts more than its W/L ratio to the 24 um
     loads predicts. The unit length was raised to 1.1 um. The step is now
     measured at every corner by the calibration bench.
+
+DAC range lost at the slow corners
+    The DAC units mirrored the load gate line, whose current is
+    (VDD - V_SG)/R from the rppd reference. At 1.08 V with slow thresholds the
+    unit current fell to about 55% of its typical value (0.13 uA against
+    0.23 uA in an operating-point run of the reference alone), so the
+    calibration sweeps at +5 and -5 uA never flipped at ss_cold and ss_hot
+    and the step read 0.31 uA at most (sign-off run of 2026-12-25,
+    schematic). A weak-inversion beta multiplier, whose current follows T/R,
+    was tried next: its unit current still spread from 0.69 to 1.13 times the
+    typical value over the five corners, because the cold corners lose the
+    PTAT share and the wcs resistor, which is too wide for the 0.4 to 0.6 uA
+    row. The DAC now has its own threshold-difference reference, a
+    short-channel diode against a long-channel device with a resistor in its
+    source, whose unit current stays within 0.248 to 0.278 uA at the five
+    corners (operating-point runs of the reference alone).
 
 StrongARM latch
 ---------------

@@ -246,9 +246,43 @@ def supply_figures(folder, vdd):
     return {"average_ua": current * 1e6, "reads_averaged": (stop - start) / (stimulus.CYCLE_PS * 1e-12)}, []
 
 
+STARTUP_BAND_V = 5e-3
+STARTUP_HELD_S = 5e-6
+
+
+def startup_figures(folder, vdd):
+    ramps = ("slow", "fast")
+    lines = {"vbp": "vbp", "vclamp": "xfe.vclamp", "vbd": "xdac.vbd"}
+    required = [f"v({name})" for ramp in ramps
+                for name in [f"vdd_{ramp}"] + [f"x{ramp}.{node}" for node in lines.values()]]
+    waves = read_wrdata(folder / "startup.txt", required=required)
+    t = waves.time
+    end = float(t[-1])
+
+    figures = {}
+    for ramp in ramps:
+        supply_valid = crossing(t, waves[f"v(vdd_{ramp})"], 0.99 * vdd, "rise")
+        for label, node in lines.items():
+            name = f"v(x{ramp}.{node})"
+            settled = settled_since(t, waves[name], end, STARTUP_BAND_V, supply_valid)
+            if settled > end - STARTUP_HELD_S:
+                raise MeasureError(f"{name} is still moving {(end - settled) * 1e6:.2f} us before the end of the run")
+            figures[f"{label}_settle_us_{ramp}"] = (settled - supply_valid) * 1e6
+            figures[f"{label}_v_{ramp}"] = value_at(t, waves[name], end)
+
+        # a reference stuck at zero current leaves its PMOS gate line at VDD
+        if vdd - figures[f"vbd_v_{ramp}"] < 0.3:
+            raise MeasureError(
+                f"the DAC reference did not start on the {ramp} ramp: its gate line ends at "
+                f"{figures[f'vbd_v_{ramp}']:.3f} V")
+    settle = max(value for name, value in figures.items() if "_settle_us_" in name)
+    return {"settle_us": settle, **figures}, []
+
+
 POST = {
     "column": column_figures,
     "access": access_figures,
     "calibration": calibration_figures,
     "supply": supply_figures,
+    "startup": startup_figures,
 }

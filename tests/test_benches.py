@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure import stimulus
-from measure.benches import matching, settled_since, trim_code
+from measure.benches import matching, settled_since, startup_figures, trim_code
 from measure.wrdata import Waveforms
 
 VDD = 1.2
@@ -52,3 +52,48 @@ def test_run_must_end_with_its_sequence():
         matching(short, sequence)
     whole = table([0.0, sequence.stop_time], **{"v(dout)": [0.0, 0.0]})
     assert matching(whole, sequence) is whole
+
+
+def write_startup(folder, vbd_final=0.66, vbp_tau=1e-6, vbd_tau=0.2e-6, stop=30e-6):
+    # both copies see the same supply ramp here, and the fast copy's VBP
+    # settles twice as slowly, so the worst must come from it
+    t = np.linspace(0.0, stop, 3001)
+    vdd = np.minimum(t / 10e-6, 1.0) * VDD
+    after = np.clip(t - 10e-6, 0.0, None)
+    columns = {"v(vdd_slow)": vdd, "v(vdd_fast)": vdd}
+    for ramp, scale in (("slow", 1.0), ("fast", 2.0)):
+        columns[f"v(x{ramp}.vbp)"] = 0.68 - 0.3 * np.exp(-after / (vbp_tau * scale))
+        columns[f"v(x{ramp}.xfe.vclamp)"] = np.full_like(t, 0.16)
+        columns[f"v(x{ramp}.xdac.vbd)"] = vbd_final + 0.2 * np.exp(-after / vbd_tau)
+    rows = [" ".join(["time", *columns])]
+    rows += [" ".join(f"{value:.9e}" for value in row) for row in zip(t, *columns.values())]
+    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_startup_settling_is_timed_from_the_supply(tmp_path):
+    # a 0.3 V step decaying with tau from the ramp's end enters a 5 mV band
+    # after tau ln(60); VDD reaches 99% 0.1 us before the ramp ends
+    write_startup(tmp_path)
+    figures, _ = startup_figures(tmp_path, VDD)
+    assert figures["vbp_settle_us_slow"] == pytest.approx(np.log(60) + 0.1, abs=0.02)
+    assert figures["vbp_settle_us_fast"] == pytest.approx(2 * np.log(60) + 0.1, abs=0.02)
+    assert figures["vbd_settle_us_slow"] == pytest.approx(0.2 * np.log(40) + 0.1, abs=0.02)
+    assert figures["vclamp_settle_us_fast"] == pytest.approx(0.0)
+    assert figures["settle_us"] == figures["vbp_settle_us_fast"]
+
+
+def test_startup_stuck_reference_fails(tmp_path):
+    write_startup(tmp_path, vbd_final=1.0)
+    with pytest.raises(MeasureError, match="did not start"):
+        startup_figures(tmp_path, VDD)
+
+
+def test_startup_still_moving_fails(tmp_path):
+    write_startup(tmp_path, vbp_tau=4e-6)
+    with pytest.raises(MeasureError, match="still moving"):
+        startup_figures(tmp_path, VDD)
+
+
+def test_startup_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="file not found"):
+        startup_figures(tmp_path, VDD)

@@ -1,0 +1,37 @@
+startup: bias lines and the DAC reference from a slow and a fast supply ramp
+
+* amplifier and DAC with the latch on the sense nodes, held idle by kit
+* drivers on the bench supply: precharge and equalize on, SAE low, TRIM 10000
+.subckt bias_under_test vdd vddb
+vsrc_low src_low 0 0
+xdrv_pre_b pre_b src_low vddb 0 sg13g2_buf_4
+xdrv_eq_b eq_b src_low vddb 0 sg13g2_buf_4
+xdrv_sae sae src_low vddb 0 sg13g2_buf_4
+xdrv_trim4 trim4 vddb vddb 0 sg13g2_buf_1
+xdrv_trim3 trim3 src_low vddb 0 sg13g2_buf_1
+xdrv_trim2 trim2 src_low vddb 0 sg13g2_buf_1
+xdrv_trim1 trim1 src_low vddb 0 sg13g2_buf_1
+xdrv_trim0 trim0 src_low vddb 0 sg13g2_buf_1
+xfe dl dlb sn snb sae pre_b eq_b vbp vdd 0 sense_frontend
+xdac sn snb sae trim4 trim3 trim2 trim1 trim0 vdd 0 trim_dac
+xsa sn snb sae dout vdd 0 strongarm_latch
+xload dout_b dout vddb 0 sg13g2_inv_1
+.ends bias_under_test
+
+* a slow ramp lets the DAC reference's gate line follow VDD through its
+* capacitor, so that loop starts from zero current; a fast ramp leaves the
+* bias lines the most settling after VDD is valid
+.param slow=10u fast=100n settle=20u
+vdd_slow vdd_slow 0 pwl(0 0 {slow} {vdd})
+vdd_fast vdd_fast 0 pwl(0 0 {fast} {vdd})
+xslow vdd_slow vdd_slow bias_under_test
+xfast vdd_fast vdd_fast bias_under_test
+
+.tran 5n {slow+settle}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vdd_slow) v(xslow.vbp) v(xslow.xfe.vclamp) v(xslow.xdac.vbd) v(vdd_fast) v(xfast.vbp) v(xfast.xfe.vclamp) v(xfast.xdac.vbd)
+.endc
+.end

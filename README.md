@@ -83,6 +83,7 @@ other jobs sharing its cores, beside the plan's estimate.
 | calibration | 2 min | 10.2 min |
 | offset | 0.7 min a sample | 2.2 min for one sample |
 | supply | 2 min | 2.8 min |
+| startup | not in the plan | 0.5 min |
 
 The whole sign-off run takes 52 minutes on 8 cores, above the 30 minutes that
 CI aims at. The offset bench (94 samples) and the five column runs take most
@@ -131,19 +132,33 @@ away from a rising CLK edge (the benches release it 3 ns before one). A calibrat
 and column 0 selected. cal_fsm discards the first DECISION after reset, because
 DOUT then holds the SR latch's power-up state, and clears the trial bit when
 DECISION is one. The code is final after six clock edges and is held until the
-next reset. RST_N must be released after the bias lines have settled.
+next reset. RST_N must be released no sooner than 1 us after VDD reaches 99%
+of its level, so that the bias lines and the DAC reference have settled.
 
 ## Design notes
 
-The reference current is set by a 540-square rppd resistor on a diode-connected
-PMOS, and is mirrored to the loads (twelve times), the replica branch at a
-quarter of the load current and the 32 DAC units. The reference, the replica
-and the DAC units run continuously, and kit MIM capacitors hold the load gate
-line VBP (about 1 pF) and VCLAMP (about 0.5 pF). SAE opens a PMOS switch in series with each clamp source, so
-the load branches conduct only while SAE is high. The sinks stay on, which
-holds the sense nodes at VSS between reads, and the data lines settle from VDD
-in about 0.4 ns after the word line. The strobe is SAE delayed by an inverter
-chain inside strongarm_latch.
+The load reference current is set by a 540-square rppd resistor on a
+diode-connected PMOS, and is mirrored to the loads (twelve times) and to the
+replica branch at a quarter of the load current. The reference and the replica
+run continuously, and kit MIM capacitors hold the load gate line VBP (about
+1 pF) and VCLAMP (about 0.5 pF). SAE opens a PMOS switch in series with each
+clamp source, so the load branches conduct only while SAE is high. The sinks
+stay on, which holds the sense nodes at VSS between reads, and the data lines
+settle from VDD in about 0.4 ns after the word line. The strobe is SAE delayed
+by an inverter chain inside strongarm_latch.
+
+The 32 DAC units have a reference of their own, because a VDD - V_SG reference
+loses about half its current at 1.08 V and slow thresholds. It is a
+self-biased loop in which a short-channel NMOS diode (high threshold) and a
+long-channel NMOS (low threshold) share one gate, and the difference of their
+gate-source voltages stands across a 560-square rppd resistor in the long
+device's source. A PMOS mirror of four unit fingers closes the loop, and the
+units copy its gate line. The unit current then depends little on supply,
+process or temperature (0.248 to 0.278 uA at the five corners in
+operating-point runs of the reference alone). A start-up device pulls the
+gate line down while the loop sits at zero current, and a skewed inverter
+turns it off once the diode conducts. The startup bench ramps VDD in 10 us and
+in 100 ns and times the settling of VBP, VCLAMP and the DAC gate line.
 
 ## Getting started
 
