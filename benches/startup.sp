@@ -1,4 +1,4 @@
-startup: bias lines and the DAC reference from a slow and a fast supply ramp
+startup: bias lines and the DAC reference from two supply ramps and from zero current
 
 * amplifier and DAC with the latch on the sense nodes, held idle by kit
 * drivers on the bench supply: precharge and equalize on, SAE low, TRIM 10000
@@ -18,20 +18,23 @@ xsa sn snb sae dout vdd 0 strongarm_latch
 xload dout_b dout vddb 0 sg13g2_inv_1
 .ends bias_under_test
 
-* a slow ramp lets the DAC reference's gate line follow VDD through its
-* capacitor, so that loop starts from zero current; a fast ramp leaves the
-* bias lines the most settling after VDD is valid
+* the ramps time the bias lines from VDD valid; the third copy starts at full
+* VDD with the DAC reference held at zero current until t = 0, the state that
+* its start-up device must leave, because neither ramp reaches that state
 .param slow=10u fast=100n settle=20u
 vdd_slow vdd_slow 0 pwl(0 0 {slow} {vdd})
 vdd_fast vdd_fast 0 pwl(0 0 {fast} {vdd})
+vdd_zero vdd_zero 0 {vdd}
 xslow vdd_slow vdd_slow bias_under_test
 xfast vdd_fast vdd_fast bias_under_test
+xzero vdd_zero vdd_zero bias_under_test
+.ic v(xzero.xdac.vbd)={vdd} v(xzero.xdac.vbn)=0 v(xzero.xdac.start)=0
 
 .tran 5n {slow+settle}
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vdd_slow) v(xslow.vbp) v(xslow.xfe.vclamp) v(xslow.xdac.vbd) v(vdd_fast) v(xfast.vbp) v(xfast.xfe.vclamp) v(xfast.xdac.vbd)
+wrdata startup.txt v(vdd_slow) v(xslow.vbp) v(xslow.xfe.vclamp) v(xslow.xdac.vbd) v(vdd_fast) v(xfast.vbp) v(xfast.xfe.vclamp) v(xfast.xdac.vbd) v(vdd_zero) v(xzero.vbp) v(xzero.xfe.vclamp) v(xzero.xdac.vbd)
 .endc
 .end

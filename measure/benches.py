@@ -251,32 +251,41 @@ STARTUP_HELD_S = 5e-6
 
 
 def startup_figures(folder, vdd):
-    ramps = ("slow", "fast")
+    """Settling of the bias lines after VDD is valid, in each supply case.
+
+    A line still moving near the end of the run, or a DAC reference whose gate
+    line ends near VDD (stuck at zero current, which looks settled), gets the
+    whole time from VDD valid to the end of the run as a lower bound, with a
+    note, so that the row fails rather than the run.
+    """
+    cases = ("slow", "fast", "zero")
     lines = {"vbp": "vbp", "vclamp": "xfe.vclamp", "vbd": "xdac.vbd"}
-    required = [f"v({name})" for ramp in ramps
-                for name in [f"vdd_{ramp}"] + [f"x{ramp}.{node}" for node in lines.values()]]
+    required = [f"v({name})" for case in cases
+                for name in [f"vdd_{case}"] + [f"x{case}.{node}" for node in lines.values()]]
     waves = read_wrdata(folder / "startup.txt", required=required)
     t = waves.time
     end = float(t[-1])
 
-    figures = {}
-    for ramp in ramps:
-        supply_valid = crossing(t, waves[f"v(vdd_{ramp})"], 0.99 * vdd, "rise")
+    figures, notes = {}, []
+    for case in cases:
+        supply = waves[f"v(vdd_{case})"]
+        supply_valid = float(t[0]) if supply[0] >= 0.99 * vdd else crossing(t, supply, 0.99 * vdd, "rise")
         for label, node in lines.items():
-            name = f"v(x{ramp}.{node})"
+            name = f"v(x{case}.{node})"
+            final = value_at(t, waves[name], end)
             settled = settled_since(t, waves[name], end, STARTUP_BAND_V, supply_valid)
             if settled > end - STARTUP_HELD_S:
-                raise MeasureError(f"{name} is still moving {(end - settled) * 1e6:.2f} us before the end of the run")
-            figures[f"{label}_settle_us_{ramp}"] = (settled - supply_valid) * 1e6
-            figures[f"{label}_v_{ramp}"] = value_at(t, waves[name], end)
-
-        # a reference stuck at zero current leaves its PMOS gate line at VDD
-        if vdd - figures[f"vbd_v_{ramp}"] < 0.3:
-            raise MeasureError(
-                f"the DAC reference did not start on the {ramp} ramp: its gate line ends at "
-                f"{figures[f'vbd_v_{ramp}']:.3f} V")
+                notes.append(f"{name} is still moving {(end - settled) * 1e6:.2f} us before the end of the run; "
+                             "its settling time is a lower bound")
+                settled = end
+            if label == "vbd" and vdd - final < 0.3:
+                notes.append(f"the DAC reference did not start in the {case} case: its gate line ends at "
+                             f"{final:.3f} V; its settling time is a lower bound")
+                settled = end
+            figures[f"{label}_settle_us_{case}"] = (settled - supply_valid) * 1e6
+            figures[f"{label}_v_{case}"] = final
     settle = max(value for name, value in figures.items() if "_settle_us_" in name)
-    return {"settle_us": settle, **figures}, []
+    return {"settle_us": settle, **figures}, notes
 
 
 POST = {

@@ -54,17 +54,23 @@ def test_run_must_end_with_its_sequence():
     assert matching(whole, sequence) is whole
 
 
-def write_startup(folder, vbd_final=0.66, vbp_tau=1e-6, vbd_tau=0.2e-6, stop=30e-6):
-    # both copies see the same supply ramp here, and the fast copy's VBP
-    # settles twice as slowly, so the worst must come from it
+def write_startup(folder, vbd_final=0.66, vbp_tau=1e-6, vbd_tau=0.2e-6, zero_tau=0.1e-6, stop=30e-6):
+    # the ramped copies see the same ramp here and the fast copy's VBP settles
+    # twice as slowly, so the worst comes from it; the zero-current copy has
+    # full VDD from the start and its gate line settles from t = 0
     t = np.linspace(0.0, stop, 3001)
     vdd = np.minimum(t / 10e-6, 1.0) * VDD
     after = np.clip(t - 10e-6, 0.0, None)
-    columns = {"v(vdd_slow)": vdd, "v(vdd_fast)": vdd}
+    columns = {}
     for ramp, scale in (("slow", 1.0), ("fast", 2.0)):
+        columns[f"v(vdd_{ramp})"] = vdd
         columns[f"v(x{ramp}.vbp)"] = 0.68 - 0.3 * np.exp(-after / (vbp_tau * scale))
         columns[f"v(x{ramp}.xfe.vclamp)"] = np.full_like(t, 0.16)
         columns[f"v(x{ramp}.xdac.vbd)"] = vbd_final + 0.2 * np.exp(-after / vbd_tau)
+    columns["v(vdd_zero)"] = np.full_like(t, VDD)
+    columns["v(xzero.vbp)"] = np.full_like(t, 0.68)
+    columns["v(xzero.xfe.vclamp)"] = np.full_like(t, 0.16)
+    columns["v(xzero.xdac.vbd)"] = vbd_final + (VDD - vbd_final) * np.exp(-t / zero_tau)
     rows = [" ".join(["time", *columns])]
     rows += [" ".join(f"{value:.9e}" for value in row) for row in zip(t, *columns.values())]
     (folder / "startup.txt").write_text("\n".join(rows) + "\n")
@@ -80,18 +86,32 @@ def test_startup_settling_is_timed_from_the_supply(tmp_path):
     assert figures["vbd_settle_us_slow"] == pytest.approx(0.2 * np.log(40) + 0.1, abs=0.02)
     assert figures["vclamp_settle_us_fast"] == pytest.approx(0.0)
     assert figures["settle_us"] == figures["vbp_settle_us_fast"]
+    # 0.54 V decaying with 0.1 us from t = 0 enters the band after 0.1 ln(108) us
+    assert figures["vbd_settle_us_zero"] == pytest.approx(0.1 * np.log(108), abs=0.02)
 
 
-def test_startup_stuck_reference_fails(tmp_path):
+def test_startup_slow_start_from_zero_is_the_worst(tmp_path):
+    write_startup(tmp_path, zero_tau=2e-6)
+    figures, _ = startup_figures(tmp_path, VDD)
+    assert figures["settle_us"] == figures["vbd_settle_us_zero"]
+    assert figures["settle_us"] == pytest.approx(2 * np.log(108), abs=0.05)
+
+
+def test_startup_stuck_reference_fails_the_row(tmp_path):
+    # a gate line held at VDD looks settled; it must read as the whole run
     write_startup(tmp_path, vbd_final=1.0)
-    with pytest.raises(MeasureError, match="did not start"):
-        startup_figures(tmp_path, VDD)
+    figures, notes = startup_figures(tmp_path, VDD)
+    assert any("did not start in the slow case" in note for note in notes)
+    assert figures["vbd_settle_us_slow"] == pytest.approx(30.0 - 9.9, abs=0.02)
+    assert figures["settle_us"] >= 20.0
 
 
-def test_startup_still_moving_fails(tmp_path):
+def test_startup_still_moving_fails_the_row(tmp_path):
     write_startup(tmp_path, vbp_tau=4e-6)
-    with pytest.raises(MeasureError, match="still moving"):
-        startup_figures(tmp_path, VDD)
+    figures, notes = startup_figures(tmp_path, VDD)
+    assert any("v(xfast.vbp) is still moving" in note for note in notes)
+    assert figures["vbp_settle_us_fast"] == pytest.approx(30.0 - 9.9, abs=0.02)
+    assert figures["settle_us"] == figures["vbp_settle_us_fast"]
 
 
 def test_startup_missing_file_fails(tmp_path):
