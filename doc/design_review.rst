@@ -150,3 +150,50 @@ Second review of the plan
      - calibration prints ``dac_step_ua``, ``dac_low_ua`` and ``dac_high_ua``
        at every corner, and the project's own ``dac_step`` row holds the step
        to 0.4 to 0.6 uA.
+
+Review of the DAC reference
+---------------------------
+
+The DAC's own threshold-difference reference changed the plan, which had no
+self-biased loop, so it was reviewed in the same way. The reviewer's runs were
+scratch decks of trim_dac at the five corners, the startup bench, 30
+fixed-seed MOS mismatch samples at tt and fs_cold, and loop-break DC and AC
+runs. They found one operating point, a DC loop gain of 0.13 to 0.17, and a
+start-up device that stays off in operation (0.1 nA or less).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Neither supply ramp of the startup bench reaches the zero-current
+       state, so the bench passed with the start-up device off. From that
+       state the loop alone takes 1.1 us at tt and 23 us at ss_cold.
+     - medium
+     - startup also starts the DAC reference from zero current at full VDD.
+     - the ``bias_startup`` row at every corner, and the planted fault
+       ``startup_device_off``, which misses it.
+   * - R2
+     - The continuous current is about 29 uA at tt (front end 18.7 uA, DAC
+       10.3 uA, of which the new loop takes 2 uA), over the plan's 25 uA line.
+     - low
+     - None. The supply row of 120 uA at tt is the binding limit.
+     - supply at tt.
+   * - R3
+     - Mismatch spreads the DAC step by 5.5% (one sigma) at tt, mostly through
+       the four-finger PMOS diode. One sample's step of 0.45 uA leaves a range
+       of -7.2 to +6.75 uA.
+     - low
+     - Not fixed. The ``dac_step`` row runs without mismatch.
+     - stands in the pending list.
+   * - R4
+     - The README still showed the DAC step before the change.
+     - low
+     - The results table was taken again from the sign-off run after the
+       change.
+     - README.
