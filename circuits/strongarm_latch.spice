@@ -16,7 +16,7 @@ xsharp1p sharp1   delay3 VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ restores a
 xsharp1n sharp1   delay3 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ as xsharp1p
 xsharp2p sharp2   sharp1 VDD VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ fan-out of about three
 xsharp2n sharp2   sharp1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1  $ as xsharp2p
-xstrobep strobe_b sharp2 VDD VDD sg13_lv_pmos w=2u    l=0.13u ng=1  $ drives the tail gate and four reset gates
+xstrobep strobe_b sharp2 VDD VDD sg13_lv_pmos w=2u    l=0.13u ng=1  $ drives the tail gate and five reset gates
 xstroben strobe_b sharp2 VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1  $ fast falling edge fires the tail
 
 * latch
@@ -33,6 +33,9 @@ xreset1 node1 strobe_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ small load, c
 xreset2 node2 strobe_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ as xreset1
 xreset3 out1  strobe_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ as xreset1
 xreset4 out2  strobe_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ as xreset1
+* the tail is reset too, because a floating tail keeps decaying through the
+* input pair long after a strobe, and its start voltage moves the offset
+xreset5 tail  strobe_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ as xreset1
 
 * output isolation
 * out1 and out2 drive only these inverters, whose outputs start high in every cycle.

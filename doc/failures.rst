@@ -54,6 +54,16 @@ Latch hysteresis
     load depended on the held state. Isolation inverters now drive the SR
     latch, and their outputs start high in every cycle.
 
+Latch offset followed the time since the last strobe
+    The latch tail floated while the strobe was low and decayed through the
+    input pair, from 0.35 V at the next cycle start after a comparison to
+    0.14 V after idle cycles. Its start voltage set the first burst of tail
+    current, so the first comparison after idle cycles and one that followed
+    a comparison flipped at currents up to 0.22 uA apart in five tt mismatch
+    samples (scratch runs of the offset bench's decision deck). The tail now
+    has a reset device like the other internal nodes, and the three samples
+    with the largest shift, run again, differ by 0.06 uA or less.
+
 Slow path to DOUT
     A NOR SR latch with a series PMOS stack took 230 ps from the decision to
     DOUT. It was replaced by a NAND SR latch, and DOUT is a second NAND of the
