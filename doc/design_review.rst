@@ -41,9 +41,9 @@ Plan review
      - The triode sinks rise by 1.3 to 1.5 times from cold to hot, so the
        sense node and the load V_DS leave their budgets at ss_hot.
      - serious
-     - Headroom is printed at every corner. In the sign-off run of
-       2026-12-25 (schematic) the worst load V_DS at the strobe is 0.29 V and
-       the highest sense node 0.23 V, both at ss_hot.
+     - Headroom is printed at every corner. In the CI sign-off run of commit
+       e1cbc82 (schematic) the worst load V_DS at the strobe is 0.28 V and the
+       highest sense node 0.24 V, both at ss_hot.
      - access prints ``load_vds_v``, ``clamp_vsg_v`` and ``sense_node_v``,
        taken at the strobe, where the branch currents flow.
    * - DR4

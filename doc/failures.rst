@@ -35,7 +35,7 @@ DAC range lost at the slow corners
     unit current fell to about 55% of its typical value (0.13 uA against
     0.23 uA in an operating-point run of the reference alone), so the
     calibration sweeps at +5 and -5 uA never flipped at ss_cold and ss_hot
-    and the step read 0.31 uA at most (sign-off run of 2026-12-25,
+    and the step read 0.31 uA at most (first sign-off run, 2026-12-25,
     schematic). A weak-inversion beta multiplier, whose current follows T/R,
     was tried next: its unit current still spread from 0.69 to 1.13 times the
     typical value over the five corners, because the cold corners lose the

@@ -34,41 +34,43 @@ logic (cal_fsm) once after power-up, with the word lines off.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/read_column.toml`
-on 2026-12-25 (52 minutes on 8 cores), on the schematic at the five corners of
-the specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
-100 C), sf_cold (1.08 V, -20 C) and fs_cold (1.32 V, -20 C). The offset rows
-use fixed-seed mismatch samples at tt and ss_hot. Nothing is drawn or
-extracted yet, and there is no model yet.
+Every figure below is from the `signoff run signoff/read_column.toml` inside
+`.ci/run` on a fresh clone of commit e1cbc82, on 2026-12-25 (62 minutes for the
+simulations on 8 cores, 68 minutes for the whole CI run). All figures are
+schematic, at the five corners of the specification: tt (1.20 V, 27 C),
+ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C), sf_cold (1.08 V, -20 C) and
+fs_cold (1.32 V, -20 C). The offset rows use fixed-seed mismatch samples at tt
+and ss_hot. Nothing is drawn or extracted yet, and there is no model yet.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
 | column: calibrate, write and read 32 cells, bit errors | 0 | 0 | every corner | schematic |
-| access time, WL 50% to DOUT 50% | 2.5 ns | 2.06 ns | ss_hot (1.30 ns at tt) | schematic |
-| access time at tt, stretch | 1.8 ns | 1.30 ns | tt | schematic |
+| access time, WL 50% to DOUT 50% | 2.5 ns | 2.09 ns | ss_hot (1.31 ns at tt) | schematic |
+| access time at tt, stretch | 1.8 ns | 1.31 ns | tt | schematic |
 | weak cell, 3 sigma weak access and pull-down, bit errors | 0 | 0 | every corner | schematic |
 | bitline differential at the strobe | 200 mV | 86 mV | fs_cold | schematic |
 | calibration cycles | 20 | 6 | every corner | schematic |
 | calibration code against the exhaustive sweep | 1 LSB | 0 LSB | every corner | schematic |
-| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.52 uA | tt | schematic |
+| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.70 uA | tt (0.48 uA at ss_hot) | schematic |
 | residual offset, 64 samples at tt, stretch | 1 uA | 0.70 uA | tt | schematic |
-| offset before trim, printed only | none | 7.5 uA | tt | schematic |
-| supply current, back-to-back reads at 100 MHz | 120 uA | 99.5 uA | tt | schematic |
-| trim DAC step (the project's own row) | 0.4 to 0.6 uA | 0.31 uA, not met | ss_cold and ss_hot | schematic |
+| offset before trim, printed only | none | 7.2 uA | tt (2.9 uA at ss_hot) | schematic |
+| supply current, back-to-back reads at 100 MHz | 120 uA | 103.2 uA | tt | schematic |
+| trim DAC step (the project's own row) | 0.4 to 0.6 uA | 0.435 to 0.476 uA | 0.435 at sf_cold | schematic |
+| bias start-up, settling after VDD (the project's own row) | 1 us | 0.33 us | ss_cold | schematic |
 | model agreement | 15% | not built | | model |
 | calibration logic bench, reset test and flow | | not built | | |
 
-At ss_cold and ss_hot the DAC cannot reach the +5 and -5 uA test currents of
-the calibration bench, so its range there is under 5 uA each way and the step
-printed is an upper bound. The row stands in `signoff/pending` with the parts
-not built yet.
+The DAC step is found from the flip points of the calibration sweeps at +5 and
+-5 uA, so it is resolved to about 0.02 uA. Its end currents, extrapolated from
+the step, are -7.0 to +6.5 uA at sf_cold and -7.6 to +7.1 uA at tt. The planted
+fault `startup_device_off` missed the start-up row in the same run, as it must.
 
 The same run also printed these figures of the access bench (worst corner):
-load V_DS at the strobe 0.29 V (ss_hot), clamp V_SG 0.66 V (fs_cold), sense
-node 0.23 V (ss_hot), data-line settling 0.47 ns after WL (ss_cold),
+load V_DS at the strobe 0.28 V (ss_hot), clamp V_SG 0.66 V (fs_cold), sense
+node 0.24 V (ss_hot), data-line settling 0.47 ns after WL (ss_cold),
 development after settling 0.37 ns (fs_cold), sense-node difference at the
-strobe 38 mV (ss_cold), VBP and VCLAMP deviation at the strobe 17.5 and
-18.3 mV (fs_cold), and SAE-to-WL skew 15 ps.
+strobe 38 mV (ss_cold), VBP and VCLAMP deviation at the strobe 18.1 and
+18.4 mV (fs_cold), and SAE-to-WL skew 15 ps.
 
 ### Bench run times
 
@@ -85,7 +87,7 @@ other jobs sharing its cores, beside the plan's estimate.
 | supply | 2 min | 2.8 min |
 | startup | not in the plan | 0.5 min |
 
-The whole sign-off run takes 52 minutes on 8 cores, above the 30 minutes that
+The whole sign-off run takes 62 minutes on 8 cores, above the 30 minutes that
 CI aims at. The offset bench (94 samples) and the five column runs take most
 of it.
 
@@ -175,7 +177,7 @@ On a fresh clone, with those tools installed:
     make test       # pytest, then signoff run on every configuration in signoff/
 
 `.ci/run` installs the system packages, builds from source and runs `make test`,
-which takes about an hour on 8 cores.
+which takes about 70 minutes on 8 cores.
 
 ## Layout of the repository
 
