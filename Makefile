@@ -19,8 +19,9 @@ $(BUILD)/logic/cal_fsm.vvp: logic/cal_fsm.sv
 
 netlist: circuits/read_column.spice
 
-circuits/read_column.spice: scripts/make_read_column.py
-	$(PYTHON) scripts/make_read_column.py
+# the netlist takes its wire estimates from the measurement package, which needs the venv
+circuits/read_column.spice: scripts/make_read_column.py measure/loads.py $(VENV)/.installed
+	$(VENV)/bin/python scripts/make_read_column.py
 
 # the stimulus generator imports the measurement package, so it needs the venv
 stimulus: venv measure/stimulus.py scripts/make_stimulus.py

@@ -15,15 +15,41 @@ def environment(name):
     return value
 
 
+# ngspice goes on after these, or exits 0 with a run that means nothing
+LOG_FAILURES = (
+    ("simulation(s) aborted", "the simulation was aborted"),
+    ("timestep too small", "the timestep fell too small"),
+    ("ic on non-existent node", "an initial condition names a node that does not exist"),
+    ("no such vector", "a saved or written vector does not exist"),
+)
+END_OF_RUN = "end of run"
+
+
+def check_log(text, source="the ngspice log"):
+    """Fail on any error that ngspice reports, or on a log that stops before the deck's last line.
+
+    Every command deck echoes END_OF_RUN after its last measure or write.
+    """
+    lowered = text.lower()
+    found = [meaning for pattern, meaning in LOG_FAILURES if pattern in lowered]
+    if re.search(r"^\s*error", lowered, re.MULTILINE):
+        found.append("ngspice reported an error")
+    if END_OF_RUN not in lowered:
+        found.append(f"the log ends before '{END_OF_RUN}'")
+    if found:
+        raise MeasureError(f"{source}: " + "; ".join(found))
+
+
 def ngspice(deck, folder):
     """Run one batch deck in folder; any ngspice error fails the bench."""
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             capture_output=True, text=True)
     log = folder / (deck.stem + ".log")
-    log.write_text(result.stdout + result.stderr)
-    text = (result.stdout + result.stderr).lower()
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.MULTILINE):
-        raise MeasureError(f"ngspice failed on {deck} (see {log})")
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode} on {deck} (see {log})")
+    check_log(text, str(log))
     return log
 
 

@@ -26,7 +26,14 @@ SIGNALS = (
     + tuple(f"trim{bit}" for bit in reversed(range(TRIM_BITS)))
 )
 
-KINDS = ("cal", "sweep", "read", "write", "idle")
+KINDS = ("cal", "sweep", "read", "write", "idle", "hold")
+
+# calibration test currents, drawn from DLB (reads as a one) and then from DL
+CALIBRATION_TEST_UA = (5.0, -5.0)
+CALIBRATION_CYCLES = 6
+
+# long enough for every node of the amplifier to leave the history of the last strobe
+IDLE_HOLD_CYCLES = 100
 GENERATOR = "scripts/make_stimulus.py"
 
 
@@ -46,13 +53,14 @@ class Operation:
     bit: int = None
     trim: int = None
     reset: bool = False
+    itest_ua: float = 0.0
 
     def __post_init__(self):
         if self.kind not in KINDS:
             raise MeasureError(f"unknown operation {self.kind!r}")
         if self.kind in ("read", "write") and self.row not in range(ROWS):
             raise MeasureError(f"row {self.row!r} is not in 0 to {ROWS - 1}")
-        if self.kind != "idle" and self.column not in range(COLUMNS):
+        if self.kind not in ("idle", "hold") and self.column not in range(COLUMNS):
             raise MeasureError(f"column {self.column!r} is not 0 or 1")
         if self.kind == "write" and self.bit not in (0, 1):
             raise MeasureError(f"write data {self.bit!r} is not 0 or 1")
@@ -60,14 +68,16 @@ class Operation:
             raise MeasureError(f"trim code {self.trim!r} is not in 0 to 31")
         if self.kind == "sweep" and self.trim is None:
             raise MeasureError("a sweep cycle needs a trim code")
+        if self.itest_ua and self.kind not in ("cal", "sweep"):
+            raise MeasureError("only a comparison cycle takes a test current")
 
 
-def cal(reset=False):
-    return Operation("cal", column=0, reset=reset)
+def cal(reset=False, itest_ua=0.0):
+    return Operation("cal", column=0, reset=reset, itest_ua=itest_ua)
 
 
-def sweep(code):
-    return Operation("sweep", column=0, trim=code)
+def sweep(code, itest_ua=0.0):
+    return Operation("sweep", column=0, trim=code, itest_ua=itest_ua)
 
 
 def read(row, column, trim=None):
@@ -80,6 +90,11 @@ def write(row, column, bit, trim=None):
 
 def idle(trim=None):
     return Operation("idle", trim=trim)
+
+
+def hold(trim=None):
+    """An idle cycle with the clock stopped, so that it adds no edge to the run."""
+    return Operation("hold", trim=trim)
 
 
 @dataclass(frozen=True)
@@ -115,16 +130,16 @@ class Comparison:
 
 def _cycle_levels(operation, index):
     """(offset in ps, signal, level) assignments of one cycle."""
-    levels = [(0, "clk", 1), (CLOCK_FALL_PS, "clk", 0)]
+    kind = operation.kind
+    levels = [] if kind == "hold" else [(0, "clk", 1), (CLOCK_FALL_PS, "clk", 0)]
     if index == 0 or operation.reset:
         levels += [(0, "rst_n", 0), (RESET_RELEASE_PS, "rst_n", 1)]
 
-    kind = operation.kind
-    if kind != "idle":
+    if kind not in ("idle", "hold"):
         for signal in ("pre_b", "eq_b"):
             levels += [(PRECHARGE_RELEASE_PS, signal, 1), (PRECHARGE_RETURN_PS, signal, 0)]
 
-    column = operation.column if kind != "idle" else None
+    column = operation.column if kind not in ("idle", "hold") else None
     for number in range(COLUMNS):
         levels.append((0, f"sel{number}", int(column == number)))
 
@@ -155,6 +170,7 @@ class Stimulus:
     operations: tuple
     initial_cells: dict = field(default_factory=dict)
     windows: dict = field(default_factory=dict)
+    test_nodes: tuple = ("xdut.dl", "xdut.dlb")
 
     def __post_init__(self):
         if not self.operations:
@@ -296,7 +312,43 @@ class Stimulus:
             for first in range(0, len(words), 6):
                 lines.append("+ " + "  ".join(words[first:first + 6]))
             lines.append("+ )")
+        lines += self._test_current_sources()
         return "\n".join(lines) + "\n"
+
+    def test_currents(self):
+        """(start in ps, current in uA) changes of the signed test current, 0 uA at first.
+
+        The current flows in the word-line window of its cycle, with the SAE edges.
+        """
+        changes = []
+        for index, operation in enumerate(self.operations):
+            if operation.itest_ua:
+                base = index * CYCLE_PS
+                changes += [(base + PULSE_START_PS, operation.itest_ua), (base + PULSE_END_PS, 0.0)]
+        return changes
+
+    def _test_current_sources(self):
+        changes = self.test_currents()
+        if not changes:
+            return []
+        lines = []
+        # a positive current is drawn from DLB and reads as a one, a negative one from DL
+        for node, sign in zip(self.test_nodes, (-1.0, 1.0)):
+            drawn, level = [], 0.0
+            for time, value in changes:
+                value = max(sign * value, 0.0) + 0.0
+                if value != level:
+                    drawn.append((time, value))
+                    level = value
+            if not drawn:
+                continue
+            pairs = _breakpoints(0.0, drawn)
+            words = [f"{_format_time(time)} {value:.6g}u" for time, value in pairs]
+            lines.append(f"I_test_{node.split('.')[-1]} {node} 0 PWL(")
+            for first in range(0, len(words), 6):
+                lines.append("+ " + "  ".join(words[first:first + 6]))
+            lines.append("+ )")
+        return lines
 
 
 def _breakpoints(initial, changes):
@@ -331,24 +383,49 @@ def _cells():
     return [(row, column) for row in range(ROWS) for column in range(COLUMNS)]
 
 
-def column_sequence(calibration_cycles=8):
-    operations = [cal() for _ in range(calibration_cycles)]
-    operations += [write(row, column, checkerboard(row, column)) for row, column in _cells()]
+def _chain(first_row):
+    """Cells of one row parity in an order that alternates column and state."""
+    cells = []
+    for row in range(first_row, ROWS, 2):
+        order = (0, 1) if first_row == 0 else (1, 0)
+        cells += [(row, column) for column in order]
+    return cells
 
-    # write one column, read the other in the next cycle; the column order
-    # alternates by row so that both columns see a read of either state
-    # right after a write of the opposite state
-    for restore in (0, 1):
-        for row in range(ROWS):
-            order = (0, 1) if row % 2 == 0 else (1, 0)
-            for column in order:
-                bit = checkerboard(row, column) ^ (1 - restore)
-                operations.append(write(row, column, bit))
-                operations.append(read(row, 1 - column))
+
+def column_sequence(calibration_cycles=CALIBRATION_CYCLES, hold_cycles=IDLE_HOLD_CYCLES):
+    """Calibration, an idle period, then every cell written and read once in a checkerboard.
+
+    Each read expects the opposite of the one before it, so DOUT must move,
+    and nearly every read follows a write of the opposite state in the other
+    column. The cells of even rows and of odd rows each form such a chain.
+    """
+    def put(cell):
+        return write(*cell, checkerboard(*cell))
+
+    even, odd = _chain(0), _chain(1)
+    operations = [cal() for _ in range(calibration_cycles)]
+
+    # DOUT is set to zero before the idle period, so the first read after it must move DOUT
+    operations += [put(even[0]), put(even[1]), read(*even[0])]
+    operations += [hold() for _ in range(hold_cycles)]
+    operations += [read(*even[1])]
+
+    operations += [put(even[2])]
+    for index in range(3, len(even)):
+        operations += [put(even[index]), read(*even[index - 1])]
+    operations += [put(even[-2]), read(*even[-1])]
+
+    operations += [put(odd[0])]
+    for index in range(1, len(odd)):
+        operations += [put(odd[index]), read(*odd[index - 1])]
+    operations += [put(odd[-2]), read(*odd[-1])]
+
+    # the first cell again, now after a read of the opposite state
+    operations += [put(even[1]), read(*even[0])]
     return Stimulus("column", tuple(operations))
 
 
-def access_sequence(calibration_cycles=8):
+def access_sequence(calibration_cycles=CALIBRATION_CYCLES):
     # nearest and farthest rows, both states, both columns; every read but
     # the first moves DOUT, so each gives an access time
     first = [((0, 0), 0), ((15, 0), 1), ((0, 1), 1), ((15, 1), 0)]
@@ -361,16 +438,23 @@ def access_sequence(calibration_cycles=8):
     return Stimulus("access", tuple(operations))
 
 
-def calibration_sequence(calibration_cycles=8, searches=2):
-    """A reset, the search and a sweep of all codes, once for each test current."""
+def calibration_sequence(calibration_cycles=CALIBRATION_CYCLES):
+    """One SAR search from reset for each calibration test current."""
     operations = []
-    for _ in range(searches):
-        operations += [cal(reset=True)] + [cal() for _ in range(calibration_cycles - 1)]
-        operations += [sweep(code) for code in range(2 ** TRIM_BITS)]
+    for current in CALIBRATION_TEST_UA:
+        operations += [cal(reset=True, itest_ua=current)]
+        operations += [cal(itest_ua=current) for _ in range(calibration_cycles - 1)]
     return Stimulus("calibration", tuple(operations))
 
 
-def supply_sequence(calibration_cycles=8, reads=12, averaged=10):
+def sweep_sequence():
+    """Every trim code from the bench, once for each calibration test current."""
+    operations = [sweep(code, itest_ua=current)
+                  for current in CALIBRATION_TEST_UA for code in range(2 ** TRIM_BITS)]
+    return Stimulus("sweep", tuple(operations))
+
+
+def supply_sequence(calibration_cycles=CALIBRATION_CYCLES, reads=12, averaged=10):
     if not 0 < averaged <= reads:
         raise MeasureError(f"cannot average {averaged} of {reads} reads")
     operations = [cal() for _ in range(calibration_cycles)]
@@ -382,25 +466,26 @@ def supply_sequence(calibration_cycles=8, reads=12, averaged=10):
     return Stimulus("supply", tuple(operations), windows={"average": window})
 
 
-def weak_cell_sequence(row, bit, column=0, fixed_trim=False):
-    """Three idle cycles, then one read of a cell whose state the bench sets.
+def weak_cell_sequence(row, bit, trim, column=0):
+    """One cycle of settling, a read of the complement, then the read of the weak cell.
 
-    With ``fixed_trim`` the bench holds TRIM at code 16 in every cycle.
+    The bench sets the state of every cell, with the weak cell holding ``bit``
+    and every other cell its complement, and holds TRIM at ``trim``.
     """
     if bit not in (0, 1):
         raise MeasureError(f"cell state {bit!r} is not 0 or 1")
-    trim = 16 if fixed_trim else None
-    operations = [idle(trim) for _ in range(3)] + [read(row, column, trim)]
-    name = f"weak_cell_trim16_row{row}" if fixed_trim else f"weak_cell_row{row}"
-    if column:
-        name += f"_column{column}"
-    return Stimulus(name, tuple(operations), initial_cells={(row, column): bit})
+    other = (row + ROWS // 2) % ROWS
+    operations = (hold(trim), read(other, column, trim), read(row, column, trim))
+    name = f"weak_cell_row{row}" + (f"_column{column}" if column else "")
+    return Stimulus(name, operations,
+                    initial_cells={(row, column): bit, (other, column): 1 - bit})
 
 
 SEQUENCES = {
     "column": column_sequence,
     "access": access_sequence,
     "calibration": calibration_sequence,
+    "sweep": sweep_sequence,
     "supply": supply_sequence,
     "weak_cell": weak_cell_sequence,
 }
@@ -415,6 +500,4 @@ def build(name, **arguments):
 
 def default_set():
     """Every stimulus that the benches include."""
-    stimuli = [build(name) for name in ("column", "access", "calibration", "supply")]
-    stimuli += [build("weak_cell", row=row, bit=0, fixed_trim=True) for row in range(ROWS)]
-    return stimuli
+    return [build(name) for name in ("column", "access", "calibration", "sweep", "supply")]

@@ -2,21 +2,18 @@
 """Write circuits/read_column.spice, the top level of the read column."""
 
 import argparse
+import sys
 from pathlib import Path
 
-ROWS = 16
-COLUMNS = 2
+ROOT = Path(__file__).resolve().parent.parent
 
-# bitcell footprint at logic rules, in um
-CELL_PITCH_BITLINE = 1.8
-CELL_PITCH_WORDLINE = 3.2
+# run from a clone without installing the package
+sys.path.insert(0, str(ROOT))
 
-# wire capacitance per um, in fF
-METAL2_PER_UM = 0.31
-METAL1_PER_UM = 0.32
-
-DATA_LINE_LENGTH = 25.0
-SENSE_NODE_LENGTH = 20.0
+from measure.loads import (  # noqa: E402
+    CELL_PITCH_BITLINE, CELL_PITCH_WORDLINE, COLUMNS, DATA_LINE_LENGTH_UM, METAL1_PER_UM,
+    METAL2_PER_UM, ROWS, SENSE_NODE_LENGTH_UM, bitline_length_um, bitline_wire_ff,
+    data_line_wire_ff, sense_node_wire_ff, wordline_length_um, wordline_wire_ff)
 
 TRIM = [f"TRIM{bit}" for bit in range(4, -1, -1)]
 WORD_LINES = [f"WL{row}" for row in range(ROWS)]
@@ -27,13 +24,12 @@ def femto(value):
 
 
 def netlist():
-    bitline_length = ROWS * CELL_PITCH_BITLINE
-    bitline_load = bitline_length * METAL2_PER_UM
-    wordline_length = COLUMNS * CELL_PITCH_WORDLINE
-    # poly between the access gates adds about as much again as the strap
-    wordline_load = 2 * wordline_length * METAL1_PER_UM
-    data_line_load = DATA_LINE_LENGTH * METAL2_PER_UM
-    sense_node_load = SENSE_NODE_LENGTH * METAL2_PER_UM
+    bitline_length = bitline_length_um()
+    bitline_load = bitline_wire_ff()
+    wordline_length = wordline_length_um()
+    wordline_load = wordline_wire_ff()
+    data_line_load = data_line_wire_ff()
+    sense_node_load = sense_node_wire_ff()
 
     ports = ["VDD", "VSS", *WORD_LINES, "PRE_B", "EQ_B", "SEL0", "SEL1",
              "WE", "DIN", "SAE", *TRIM, "DOUT"]
@@ -89,11 +85,11 @@ def netlist():
         lines.append(f"cw_wl{row} WL{row} VSS {femto(wordline_load)}")
 
     lines += [
-        f"* data lines run {DATA_LINE_LENGTH:.0f} um of metal2 from the mux across the "
+        f"* data lines run {DATA_LINE_LENGTH_UM:.0f} um of metal2 from the mux across the "
         "amplifier",
         f"cw_dl DL VSS {femto(data_line_load)}",
         f"cw_dlb DLB VSS {femto(data_line_load)}",
-        f"* sense nodes run {SENSE_NODE_LENGTH:.0f} um of metal2 across the latch inputs "
+        f"* sense nodes run {SENSE_NODE_LENGTH_UM:.0f} um of metal2 across the latch inputs "
         "and the DAC outputs",
         f"cw_sn SN VSS {femto(sense_node_load)}",
         f"cw_snb SNB VSS {femto(sense_node_load)}",

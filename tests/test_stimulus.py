@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from measure import MeasureError, read_wrdata, value_at
-from measure.stimulus import SIGNALS, build, checkerboard, default_set, read, write, Stimulus
+from measure.stimulus import (CALIBRATION_TEST_UA, IDLE_HOLD_CYCLES, SIGNALS, Operation, Stimulus, build,
+                              cal, checkerboard, default_set, hold, read, write)
 
 ROOT = Path(__file__).resolve().parent.parent
 NS = 1e-9
@@ -26,7 +27,7 @@ def test_clock_and_reset():
     assert stimulus.level("clk", 2.5 * NS) == 1.0
     assert stimulus.level("clk", 5.025 * NS) == pytest.approx(0.5)
     assert stimulus.level("clk", 7.0 * NS) == 0.0
-    assert stimulus.level("clk", cycle(13) + 10 * PS) == pytest.approx(0.2)
+    assert stimulus.level("clk", cycle(11) + 10 * PS) == pytest.approx(0.2)
 
     assert stimulus.level("rst_n", 6.99 * NS) == 0.0
     assert stimulus.level("rst_n", 7.025 * NS) == pytest.approx(0.5)
@@ -37,8 +38,8 @@ def test_clock_and_reset():
 def test_read_cycle_timing():
     stimulus = build("access")
     first = stimulus.reads[1]
-    assert (first.cycle, first.row, first.column) == (13, 0, 0)
-    start = cycle(13)
+    assert (first.cycle, first.row, first.column) == (11, 0, 0)
+    start = cycle(11)
     assert first.start == pytest.approx(start)
 
     for signal in ("pre_b", "eq_b"):
@@ -66,9 +67,9 @@ def test_read_cycle_timing():
 
 def test_write_cycle_levels():
     stimulus = build("access")
-    # cycle 10 writes one into row 0 of column 1
-    start = cycle(10)
-    assert stimulus.operations[10] == write(0, 1, 1)
+    # cycle 8 writes one into row 0 of column 1
+    start = cycle(8)
+    assert stimulus.operations[8] == write(0, 1, 1)
     assert stimulus.level("sel1", start + 25 * PS) == pytest.approx(0.5)
     assert stimulus.level("sel0", start + 25 * PS) == pytest.approx(0.5)
     assert stimulus.level("sel1", start + 3 * NS) == 1.0
@@ -80,60 +81,89 @@ def test_write_cycle_levels():
     assert stimulus.level("pre_b", start + 3 * NS) == 1.0
 
 
-def test_calibration_cycles_and_sweep():
+def test_calibration_searches():
     stimulus = build("calibration")
-    assert stimulus.calibration_cycles == tuple(range(8)) + tuple(range(40, 48))
-    assert stimulus.sweep_codes == {block + 8 + code: code for block in (0, 40) for code in range(32)}
-    assert stimulus.cycles == 80
-    assert stimulus.stop_time == pytest.approx(800 * NS)
+    assert stimulus.calibration_cycles == tuple(range(12))
+    assert stimulus.cycles == 12
     assert stimulus.reads == ()
+    assert stimulus.sweep_codes == {}
 
-    for index in range(8):
+    for index in range(6):
         middle = cycle(index) + 3 * NS
         assert stimulus.level("sae", middle) == 1.0
         assert stimulus.level("sel0", middle) == 1.0
         assert stimulus.level("trim_sel", middle) == 0.0
         assert all(stimulus.level(f"wl{row}", middle) == 0.0 for row in range(16))
 
+    # the second search starts from its own reset
+    assert stimulus.level("rst_n", cycle(5) + 9 * NS) == 1.0
+    assert stimulus.level("rst_n", cycle(6) + 3 * NS) == 0.0
+    assert stimulus.level("rst_n", cycle(6) + 7.025 * NS) == pytest.approx(0.5)
+    assert stimulus.level("rst_n", cycle(7)) == 1.0
+
+
+def test_sweep_codes():
+    stimulus = build("sweep")
+    assert stimulus.cycles == 64
+    assert stimulus.sweep_codes == {block + code: code for block in (0, 32) for code in range(32)}
+    assert stimulus.calibration_cycles == ()
+
     # code 22 is 10110
-    middle = cycle(8 + 22) + 3 * NS
+    middle = cycle(22) + 3 * NS
     assert stimulus.level("trim_sel", middle) == 1.0
     bits = [stimulus.level(f"trim{bit}", middle) for bit in (4, 3, 2, 1, 0)]
     assert bits == [1.0, 0.0, 1.0, 1.0, 0.0]
 
-    comparison = stimulus.comparisons[8 + 22]
+    comparison = stimulus.comparisons[22]
     assert comparison.code == 22
-    assert comparison.sample == pytest.approx(cycle(30) + 9.5 * NS)
-    assert stimulus.comparisons[0].code is None
-    assert len(stimulus.sae_windows) == 80
-
-    # the second search starts from its own reset
-    assert stimulus.level("rst_n", cycle(39) + 9 * NS) == 1.0
-    assert stimulus.level("rst_n", cycle(40) + 3 * NS) == 0.0
-    assert stimulus.level("rst_n", cycle(40) + 7.025 * NS) == pytest.approx(0.5)
-    assert stimulus.level("rst_n", cycle(41)) == 1.0
+    assert comparison.sample == pytest.approx(cycle(22) + 9.5 * NS)
+    assert len(stimulus.sae_windows) == 64
 
 
-def test_idle_keeps_precharge_on():
-    stimulus = build("weak_cell", row=5, bit=1)
-    for index in range(3):
-        for offset in (0.5, 2.0, 4.0, 7.0):
-            instant = cycle(index) + offset * NS
-            for signal in ("pre_b", "eq_b", "sel0", "sel1", "sae", "we"):
-                assert stimulus.level(signal, instant) == 0.0
-    assert stimulus.level("wl5", cycle(3) + 3 * NS) == 1.0
-    (only,) = stimulus.reads
-    assert (only.cycle, only.row, only.expected, only.previous) == (3, 5, 1, None)
+def test_test_current_window():
+    stimulus = build("sweep")
+    assert CALIBRATION_TEST_UA == (5.0, -5.0)
+    changes = stimulus.test_currents()
+    assert changes[:2] == [(1_500, 5.0), (4_500, 0.0)]
+    assert changes[64:66] == [(32 * 10_000 + 1_500, -5.0), (32 * 10_000 + 4_500, 0.0)]
+    text = stimulus.spice()
+    assert text.count("I_test_dlb xdut.dlb 0 PWL(") == 1
+    assert text.count("I_test_dl xdut.dl 0 PWL(") == 1
+    assert "-0u" not in text
+    with pytest.raises(MeasureError, match="only a comparison cycle"):
+        Operation("read", row=0, column=0, itest_ua=1.0)
 
 
-def test_fixed_trim_variant():
-    stimulus = build("weak_cell", row=2, bit=0, fixed_trim=True)
-    assert stimulus.name == "weak_cell_trim16_row2"
-    for instant in (0.0, 1 * NS, cycle(2) + 3 * NS, stimulus.stop_time):
+def test_hold_stops_the_clock():
+    stimulus = Stimulus("held", (cal(), hold(), hold(), cal()))
+    for offset in (0.5, 2.0, 5.5, 9.0):
+        assert stimulus.level("clk", cycle(1) + offset * NS) == 0.0
+        assert stimulus.level("clk", cycle(2) + offset * NS) == 0.0
+        assert stimulus.level("sae", cycle(2) + offset * NS) == 0.0
+        assert stimulus.level("pre_b", cycle(2) + offset * NS) == 0.0
+    assert stimulus.level("clk", cycle(3) + 2 * NS) == 1.0
+    initial, changes = stimulus.transitions()
+    assert not [time for time, _ in changes["clk"] if 10_000 < time < 30_000]
+
+
+def test_weak_cell_sequence():
+    stimulus = build("weak_cell", row=5, bit=1, trim=21)
+    for offset in (0.5, 2.0, 4.0, 7.0):
+        instant = cycle(0) + offset * NS
+        for signal in ("pre_b", "eq_b", "sel0", "sel1", "sae", "we", "clk"):
+            assert stimulus.level(signal, instant) == 0.0
+    for instant in (0.0, cycle(1) + 3 * NS, stimulus.stop_time):
         assert stimulus.level("trim_sel", instant) == 1.0
-        assert stimulus.level("trim4", instant) == 1.0
-        assert [stimulus.level(f"trim{bit}", instant) for bit in range(4)] == [0.0] * 4
-    assert build("weak_cell", row=2, bit=0).level("trim_sel", cycle(3) + 3 * NS) == 0.0
+        bits = [stimulus.level(f"trim{bit}", instant) for bit in (4, 3, 2, 1, 0)]
+        assert bits == [1.0, 0.0, 1.0, 0.0, 1.0]
+    assert stimulus.level("wl13", cycle(1) + 3 * NS) == 1.0
+    assert stimulus.level("wl5", cycle(2) + 3 * NS) == 1.0
+
+    # the read of the complement leaves DOUT opposite to the weak cell's bit
+    first, second = stimulus.reads
+    assert (first.row, first.expected, first.previous) == (13, 0, None)
+    assert (second.row, second.expected, second.previous) == (5, 1, 0)
+    assert stimulus.initial_cells == {(5, 0): 1, (13, 0): 0}
 
 
 # expected data
@@ -141,29 +171,41 @@ def test_fixed_trim_variant():
 def test_column_sequence_expected_bits():
     stimulus = build("column")
     reads = stimulus.reads
-    assert stimulus.cycles == 8 + 32 + 64 + 64
-    assert len(reads) == 32 + 32
-    assert reads[0].cycle == 41
+    assert stimulus.cycles == 6 + 3 + IDLE_HOLD_CYCLES + 65
+    assert len(reads) == 33
+    assert all(stimulus.operations[index].kind == "cal" for index in range(6))
 
-    # every cell is read in both states
-    states = {}
-    for item in reads:
-        states.setdefault((item.row, item.column), set()).add(item.expected)
-    assert len(states) == 32
-    assert all(seen == {0, 1} for seen in states.values())
+    # every cell is written and read in the checkerboard
+    assert {(item.row, item.column) for item in reads} == {(row, column) for row in range(16) for column in range(2)}
+    assert all(item.expected == checkerboard(item.row, item.column) for item in reads)
+
+    # after the first read, which sets DOUT, every read expects the opposite of the one before
+    assert reads[0].previous is None
+    assert all(item.previous == 1 - item.expected for item in reads[1:])
+
+    # the first read after calibration and 1 us of idle time, with the clock stopped
+    after_idle = reads[1]
+    held = stimulus.operations[after_idle.cycle - IDLE_HOLD_CYCLES:after_idle.cycle]
+    assert all(operation.kind == "hold" for operation in held)
+    assert IDLE_HOLD_CYCLES * 10 * NS >= 1e-6
 
     # a write in one column, then a read of the opposite state in the other
     crossed = set()
-    for item in reads:
+    for item in reads[2:]:
         written = stimulus.operations[item.cycle - 1]
         assert written.kind == "write"
-        assert written.row == item.row and written.column == 1 - item.column
-        if written.bit != item.expected:
-            crossed.add((written.column, written.bit))
+        assert written.column == 1 - item.column and written.bit != item.expected
+        crossed.add((written.column, written.bit))
     assert crossed == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert reads[-1].sample == pytest.approx(stimulus.stop_time - 0.5 * NS)
 
-    last = reads[32:]
-    assert last[-1].sample == pytest.approx(stimulus.stop_time - 0.5 * NS)
+
+def test_stuck_dout_fails_the_column_check():
+    stimulus = build("column")
+    for level in (0, 1):
+        stuck = [level] * len(stimulus.reads)
+        wrong = sum(bit != item.expected for bit, item in zip(stuck, stimulus.reads))
+        assert wrong >= len(stimulus.reads) // 2
 
 
 def test_previous_dout_tracks_reads():
@@ -175,8 +217,8 @@ def test_previous_dout_tracks_reads():
 def test_supply_window():
     stimulus = build("supply")
     start, stop = stimulus.windows["average"]
-    assert start == pytest.approx(cycle(12))
-    assert stop == pytest.approx(cycle(22))
+    assert start == pytest.approx(cycle(10))
+    assert stop == pytest.approx(cycle(20))
     assert stop == pytest.approx(stimulus.stop_time)
     assert [item.expected for item in stimulus.reads] == [1, 0] * 6
 
@@ -204,7 +246,7 @@ def test_spice_file_form():
     lines = text.splitlines()
     assert lines[0].startswith("* generated by scripts/make_stimulus.py")
     assert "do not edit" in lines[0]
-    assert ".param stimulus_stop = 260n" in lines
+    assert ".param stimulus_stop = 240n" in lines
     for signal in SIGNALS:
         assert sum(line.startswith(f"V_{signal} src_{signal} 0") for line in lines) == 1
     assert "{vdd}" in text
@@ -215,7 +257,7 @@ def test_committed_files_are_current():
         [sys.executable, str(ROOT / "scripts" / "make_stimulus.py"), "--check"],
         capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
-    assert len(default_set()) == 4 + 16
+    assert [item.name for item in default_set()] == ["column", "access", "calibration", "sweep", "supply"]
 
 
 def test_ngspice_plays_the_file(tmp_path):
