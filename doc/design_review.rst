@@ -170,7 +170,7 @@ start-up device that stays off in operation (0.1 nA or less).
      - Severity
      - Fix
      - Covered by
-   * - R1
+   * - D1
      - Neither supply ramp of the startup bench reaches the zero-current
        state, so the bench passed with the start-up device off. From that
        state the loop alone takes 1.1 us at tt and 23 us at ss_cold.
@@ -178,20 +178,20 @@ start-up device that stays off in operation (0.1 nA or less).
      - startup also starts the DAC reference from zero current at full VDD.
      - the ``bias_startup`` row at every corner, and the planted fault
        ``startup_device_off``, which misses it.
-   * - R2
+   * - D2
      - The continuous current is about 29 uA at tt (front end 18.7 uA, DAC
        10.3 uA, of which the new loop takes 2 uA), over the plan's 25 uA line.
      - low
      - None. The supply row of 120 uA at tt is the binding limit.
      - supply at tt.
-   * - R3
+   * - D3
      - Mismatch spreads the DAC step by 5.5% (one sigma) at tt, mostly through
        the four-finger PMOS diode. One sample's step of 0.45 uA leaves a range
        of -7.2 to +6.75 uA.
      - low
      - Not fixed. The ``dac_step`` row runs without mismatch.
      - stands in the pending list.
-   * - R4
+   * - D4
      - The README still showed the DAC step before the change.
      - low
      - The results table was taken again from the sign-off run after the

@@ -118,3 +118,25 @@ The calibration logic stopped after an ngspice reset
     ngspice session, so a second search in a control loop never finished. The
     calibration bench therefore runs both searches in one transient, with a
     second RST_N pulse between them.
+
+Reads that could not fail
+    In the column and weak-cell sequences some reads expected the bit that
+    DOUT already held from the read before, so a DOUT stuck at its power-up
+    level passed them. The column sequence now writes the checkerboard in two
+    chains (even rows, odd rows) whose reads alternate in state, and every
+    read after the first expects the complement of the one before it. The
+    weak-cell run reads a cell holding the complement first.
+
+Offset and calibration runs far over the CI budget
+    The offset bench ran every decision of its bisection as its own ngspice
+    run of two cycles, 15 to 17 runs and 2.2 CPU minutes a mismatch sample,
+    and the calibration bench swept all codes with cal_fsm in d_cosim. Any
+    XSPICE event instance (d_cosim, or a single adc_bridge) roughly doubles
+    the timepoints that ngspice takes in every cycle (439 against 241 in a
+    two-cycle decision run of the offset circuit at tt), so the logic now
+    runs only where it acts. The offset bench calibrates in one run with
+    cal_fsm and measures every threshold in a second run without XSPICE,
+    where a behavioural test-current controller on the bench side steps the
+    current from each decision. The calibration sweep runs without the
+    logic, and the column sequence has no idle cycles apart from the 1 us
+    idle period that it tests.

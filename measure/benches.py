@@ -80,17 +80,33 @@ def _smallest(figures):
 
 
 def settled_since(t, v, instant, band, start):
-    """Earliest time after start from which v stays within band of its value at instant."""
+    """Earliest time after start from which v stays within band of its value at instant.
+
+    The entry into the band is interpolated between the last sample outside it
+    and the next one, because the simulator's steps in a slow tail can be as
+    long as the settling time that is measured.
+    """
+    if not start <= instant:
+        raise MeasureError(f"settling from {start:.6g} s is judged at {instant:.6g} s, before it starts")
     final = value_at(t, v, instant)
-    window = (t >= start) & (t <= instant)
-    times = t[window]
-    outside = np.abs(v[window] - final) > band
+    inside = (t > start) & (t < instant)
+    times = np.concatenate(([start], t[inside], [instant]))
+    deviation = np.concatenate(([value_at(t, v, start)], v[inside], [final])) - final
+    outside = np.abs(deviation) > band
     if not outside.any():
         return float(start)
     last = np.nonzero(outside)[0][-1]
-    if last + 1 >= len(times):
-        return float(instant)
-    return float(times[last + 1])
+    before, after = deviation[last], deviation[last + 1]
+    fraction = (before - np.copysign(band, before)) / (before - after)
+    return float(times[last] + fraction * (times[last + 1] - times[last]))
+
+
+def _edge_between(t, v, level, edge, start, stop, what):
+    instant = crossing(t, v, level, edge, after=start)
+    if instant > stop:
+        raise MeasureError(f"{what} has no {edge} crossing of {level:.3g} V "
+                           f"between {start:.6g} and {stop:.6g} s")
+    return instant
 
 
 def access_figures(folder, vdd):
@@ -113,21 +129,27 @@ def access_figures(folder, vdd):
     bias_line, clamp_line = {}, {}
     load_vds, clamp_vsg, sense_level = {}, {}, {}
     settling, development, difference = {}, {}, {}
+    moves = np.sort(np.concatenate([crossings(t, waves["v(dout)"], half, "rise"),
+                                    crossings(t, waves["v(dout)"], half, "fall")]))
     for item in reads:
         label = f"row{item.row}_col{item.column}_bit{item.expected}_cycle{item.cycle}"
-        word_line = waves["v(wl0)"] if item.row == 0 else waves["v(wl15)"]
-        t_word = crossing(t, word_line, half, "rise", after=item.start)
-        t_sae = crossing(t, waves["v(sae)"], half, "rise", after=item.start)
-        t_strobe = crossing(t, waves["v(xdut.xsa.strobe_b)"], half, "fall", after=t_sae)
+
+        # every edge must belong to this cycle, or a missing one would borrow the next read's
+        t_word = _edge_between(t, waves[f"v(wl{item.row})"], half, "rise", item.start, item.sample,
+                               f"WL{item.row} in {label}")
+        t_sae = _edge_between(t, waves["v(sae)"], half, "rise", item.start, item.sample, f"SAE in {label}")
+        t_sae_fall = _edge_between(t, waves["v(sae)"], half, "fall", t_sae, item.sample, f"SAE in {label}")
+        t_strobe = _edge_between(t, waves["v(xdut.xsa.strobe_b)"], half, "fall", t_sae, t_sae_fall,
+                                 f"the strobe in {label}")
         skew[label] = abs(t_sae - t_word) * 1e12
 
-        before = logic_level(value_at(t, waves["v(dout)"], item.start), vdd)
-        if before != item.expected:
-            edge = "rise" if item.expected else "fall"
-            t_out = crossing(t, waves["v(dout)"], half, edge, after=t_word)
-            if t_out > item.start + stimulus.CYCLE_PS * 1e-12:
-                raise MeasureError(f"DOUT of {label} crossed only in the next cycle")
-            access[label] = (t_out - t_word) * 1e9
+        # output valid at its last crossing before the sample, so a glitch counts to its end
+        early = moves[(moves >= item.start) & (moves < t_word)]
+        if early.size:
+            raise MeasureError(f"DOUT of {label} crossed 50% at {early[0]:.6g} s, before its word line")
+        late = moves[(moves >= t_word) & (moves <= item.sample)]
+        if late.size:
+            access[label] = (late[-1] - t_word) * 1e9
 
         swing[label] = 1e3 * max(
             abs(difference_at(t, waves["v(xdut.bl0)"], waves["v(xdut.blb0)"], t_strobe)),
@@ -242,8 +264,13 @@ def supply_figures(folder, vdd):
     if check.count:
         raise MeasureError("the supply run read wrong data: " + "; ".join(check.describe()))
     start, stop = sequence.windows["average"]
+
+    # i(vdd) is negative while the source delivers current
     current = -average(waves.time, waves["i(vdd)"], start, stop)
-    return {"average_ua": current * 1e6, "reads_averaged": (stop - start) / (stimulus.CYCLE_PS * 1e-12)}, []
+    if not current > 0:
+        raise MeasureError(f"VDD delivers {current * 1e6:.4g} uA on average, so i(vdd) has the wrong sign")
+    averaged = sum(start <= item.start < stop for item in reads)
+    return {"average_ua": current * 1e6, "reads_averaged": averaged}, []
 
 
 STARTUP_BAND_V = 5e-3
@@ -270,6 +297,9 @@ def startup_figures(folder, vdd):
     for case in cases:
         supply = waves[f"v(vdd_{case})"]
         supply_valid = float(t[0]) if supply[0] >= 0.99 * vdd else crossing(t, supply, 0.99 * vdd, "rise")
+        if end - supply_valid <= STARTUP_HELD_S:
+            raise MeasureError(f"the run ends {(end - supply_valid) * 1e6:.3g} us after VDD is valid "
+                               f"in the {case} case, too soon to show any line settled")
         for label, node in lines.items():
             name = f"v(x{case}.{node})"
             final = value_at(t, waves[name], end)

@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasureError
 from measure import stimulus
-from measure.benches import matching, settled_since, startup_figures, trim_code
+from measure.benches import STARTUP_BAND_V, matching, settled_since, startup_figures, trim_code
 from measure.wrdata import Waveforms
 
 VDD = 1.2
@@ -40,6 +40,23 @@ def test_settled_since_finds_the_last_excursion():
     assert settled_since(t, v, 9.0, 0.2, 0.0) == pytest.approx(3.0, abs=0.011)
 
 
+def test_settled_since_interpolates_between_coarse_samples():
+    # the band is entered halfway between the samples at 1 and 2, from above or from below
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    assert settled_since(t, np.array([1.0, 0.6, 0.5, 0.5]), 3.0, 0.05, 0.0) == pytest.approx(1.5)
+    assert settled_since(t, np.array([0.0, 0.4, 0.5, 0.5]), 3.0, 0.05, 0.0) == pytest.approx(1.5)
+    assert settled_since(t, np.array([1.0, 0.7, 0.5, 0.5]), 3.0, 0.05, 0.0) == pytest.approx(1.75)
+
+
+def test_settled_since_starts_between_samples():
+    # the value at start is interpolated, so the segment up to the first sample counts
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([1.0, 0.5, 0.5])
+    assert settled_since(t, v, 2.0, 0.05, 0.5) == pytest.approx(0.9)
+    with pytest.raises(MeasureError, match="before it starts"):
+        settled_since(t, v, 0.5, 0.05, 1.0)
+
+
 def test_settled_since_already_settled():
     t = np.linspace(0.0, 1.0, 11)
     assert settled_since(t, np.ones_like(t), 0.9, 0.01, 0.2) == pytest.approx(0.2)
@@ -54,15 +71,16 @@ def test_run_must_end_with_its_sequence():
     assert matching(whole, sequence) is whole
 
 
-def write_startup(folder, vbd_final=0.66, vbp_tau=1e-6, vbd_tau=0.2e-6, zero_tau=0.1e-6, stop=30e-6):
+def write_startup(folder, vbd_final=0.66, vbp_tau=1e-6, vbd_tau=0.2e-6, zero_tau=0.1e-6, stop=30e-6,
+                  scales=(1.0, 2.0), supply_top=1.0, drop=()):
     # the ramped copies see the same ramp here and the fast copy's VBP settles
     # twice as slowly, so the worst comes from it; the zero-current copy has
     # full VDD from the start and its gate line settles from t = 0
     t = np.linspace(0.0, stop, 3001)
-    vdd = np.minimum(t / 10e-6, 1.0) * VDD
+    vdd = np.minimum(t / 10e-6, 1.0) * VDD * supply_top
     after = np.clip(t - 10e-6, 0.0, None)
     columns = {}
-    for ramp, scale in (("slow", 1.0), ("fast", 2.0)):
+    for ramp, scale in zip(("slow", "fast"), scales):
         columns[f"v(vdd_{ramp})"] = vdd
         columns[f"v(x{ramp}.vbp)"] = 0.68 - 0.3 * np.exp(-after / (vbp_tau * scale))
         columns[f"v(x{ramp}.xfe.vclamp)"] = np.full_like(t, 0.16)
@@ -71,6 +89,8 @@ def write_startup(folder, vbd_final=0.66, vbp_tau=1e-6, vbd_tau=0.2e-6, zero_tau
     columns["v(xzero.vbp)"] = np.full_like(t, 0.68)
     columns["v(xzero.xfe.vclamp)"] = np.full_like(t, 0.16)
     columns["v(xzero.xdac.vbd)"] = vbd_final + (VDD - vbd_final) * np.exp(-t / zero_tau)
+    for name in drop:
+        del columns[name]
     rows = [" ".join(["time", *columns])]
     rows += [" ".join(f"{value:.9e}" for value in row) for row in zip(t, *columns.values())]
     (folder / "startup.txt").write_text("\n".join(rows) + "\n")
@@ -116,4 +136,72 @@ def test_startup_still_moving_fails_the_row(tmp_path):
 
 def test_startup_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="file not found"):
+        startup_figures(tmp_path, VDD)
+
+
+def ramped_vbp_settle_us(tau_us):
+    # the band is taken about the level at 30 us, 20 us after the ramp ends
+    return 0.1 - tau_us * np.log(STARTUP_BAND_V / 0.3 + np.exp(-20.0 / tau_us))
+
+
+def test_startup_worst_of_either_ramp(tmp_path):
+    write_startup(tmp_path, scales=(2.0, 1.0))
+    figures, _ = startup_figures(tmp_path, VDD)
+    assert figures["vbp_settle_us_slow"] == pytest.approx(ramped_vbp_settle_us(2.0), abs=1e-3)
+    assert figures["vbp_settle_us_fast"] == pytest.approx(ramped_vbp_settle_us(1.0), abs=1e-3)
+    assert figures["settle_us"] == figures["vbp_settle_us_slow"]
+
+
+@pytest.mark.parametrize("tau_us", [0.5, 1.0])
+def test_startup_settling_scales_with_the_time_constant(tmp_path, tau_us):
+    write_startup(tmp_path, vbp_tau=tau_us * 1e-6)
+    figures, _ = startup_figures(tmp_path, VDD)
+    assert figures["vbp_settle_us_slow"] == pytest.approx(ramped_vbp_settle_us(tau_us), abs=1e-3)
+    assert figures["vbp_settle_us_fast"] == pytest.approx(ramped_vbp_settle_us(2 * tau_us), abs=1e-3)
+
+
+def test_startup_final_levels(tmp_path):
+    write_startup(tmp_path, vbd_final=0.5)
+    figures, _ = startup_figures(tmp_path, VDD)
+    assert figures["vbp_v_slow"] == pytest.approx(0.68, abs=1e-5)
+    assert figures["vclamp_v_fast"] == pytest.approx(0.16, abs=1e-9)
+    assert figures["vbd_v_slow"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["vbd_v_zero"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_startup_supply_that_never_reaches_99_percent_fails(tmp_path):
+    write_startup(tmp_path, supply_top=0.98)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        startup_figures(tmp_path, VDD)
+
+
+def test_startup_run_too_short_after_the_ramp_fails(tmp_path):
+    # a line flagged as still moving would get only 0.6 us as its lower bound
+    write_startup(tmp_path, stop=10.5e-6)
+    with pytest.raises(MeasureError, match="too soon"):
+        startup_figures(tmp_path, VDD)
+
+
+def test_startup_missing_vector_fails(tmp_path):
+    write_startup(tmp_path, drop=["v(xfast.xdac.vbd)"])
+    with pytest.raises(MeasureError, match=r"no vector 'v\(xfast.xdac.vbd\)'"):
+        startup_figures(tmp_path, VDD)
+
+
+def test_startup_truncated_file_fails(tmp_path):
+    write_startup(tmp_path)
+    path = tmp_path / "startup.txt"
+    text = path.read_text()
+    path.write_text(text[:len(text) - 40])
+    with pytest.raises(MeasureError, match="truncated"):
+        startup_figures(tmp_path, VDD)
+
+
+def test_startup_garbled_row_fails(tmp_path):
+    write_startup(tmp_path)
+    path = tmp_path / "startup.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e-", "e+-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="line 101 has a field"):
         startup_figures(tmp_path, VDD)
