@@ -5,7 +5,6 @@ import numpy as np
 
 from . import stimulus
 from .bits import bit_errors, logic_level
-from .trim import analyse_sweep
 from .waveform import average, crossing, crossings, difference_at, value_at, worst
 from .errors import MeasureError
 from .wrdata import read_wrdata
@@ -197,64 +196,6 @@ def access_figures(folder, vdd):
     return figures, notes
 
 
-CALIBRATION_TEST_UA = (5.0, -5.0)
-
-
-def calibration_figures(folder, vdd):
-    sequence = stimulus.build("calibration")
-    names = ["v(dout)", "v(clk)", "v(rst_n)", "v(cal_done)"] + [f"v(trim{bit})" for bit in range(4, -1, -1)]
-    waves = matching(read_wrdata(folder / "calibration.txt", required=names), sequence)
-    t = waves.time
-    half = vdd / 2
-    block = sequence.cycles // len(CALIBRATION_TEST_UA)
-
-    figures, notes, flips = {}, [], []
-    cycles, errors = {}, {}
-    for number, current in enumerate(CALIBRATION_TEST_UA):
-        first, last = number * block, (number + 1) * block
-        comparisons = [item for item in sequence.comparisons if first <= item.cycle < last]
-        searches = [item for item in comparisons if item.code is None]
-        sweeps = [item for item in comparisons if item.code is not None]
-
-        release = crossing(t, waves["v(rst_n)"], half, "rise", after=sequence.cycle_start(first))
-        done = crossing(t, waves["v(cal_done)"], half, "rise", after=release)
-        edges = crossings(t, waves["v(clk)"], half, "rise")
-        cycles[number] = int(((edges > release) & (edges <= done)).sum())
-
-        code = trim_code(waves, searches[-1].sample, vdd)
-        decisions = []
-        for item in sweeps:
-            level = logic_level(value_at(t, waves["v(dout)"], item.sample), vdd)
-            if level is None:
-                raise MeasureError(f"DOUT is undecided in the sweep at code {item.code}")
-            decisions.append(level)
-        sweep = analyse_sweep(decisions)
-        errors[number] = sweep.code_error(code)
-        flips.append(sweep.flip_point)
-        if not sweep.monotonic:
-            notes.append(f"sweep at {current:+g} uA is not monotonic ({sweep.flips} flips)")
-        label = "plus" if current > 0 else "minus"
-        figures[f"sar_code_{label}"] = code
-        figures[f"flip_point_{label}"] = sweep.flip_point
-
-    # a sweep that never flips means the DAC cannot reach the test current,
-    # so the step found from it is only an upper bound
-    for flip, current in zip(flips, CALIBRATION_TEST_UA):
-        if flip in (0, 32):
-            notes.append(f"the DAC range does not reach {current:+g} uA; the step printed is an upper bound")
-    step = (CALIBRATION_TEST_UA[0] - CALIBRATION_TEST_UA[1]) / (flips[1] - flips[0]) \
-        if flips[1] != flips[0] else float("inf")
-    figures = {
-        "cycles": worst(cycles)[1],
-        "code_error_lsb": worst(errors)[1],
-        **figures,
-        "dac_step_ua": step,
-        "dac_low_ua": -16 * step,
-        "dac_high_ua": 15 * step,
-    }
-    return figures, notes
-
-
 def supply_figures(folder, vdd):
     sequence = stimulus.build("supply")
     waves = matching(read_wrdata(folder / "supply.txt", required=("v(dout)", "i(vdd)")), sequence)
@@ -321,7 +262,6 @@ def startup_figures(folder, vdd):
 POST = {
     "column": column_figures,
     "access": access_figures,
-    "calibration": calibration_figures,
     "supply": supply_figures,
     "startup": startup_figures,
 }

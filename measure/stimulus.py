@@ -438,8 +438,13 @@ def access_sequence(calibration_cycles=CALIBRATION_CYCLES):
     return Stimulus("access", tuple(operations))
 
 
-def calibration_sequence(calibration_cycles=CALIBRATION_CYCLES):
-    """One SAR search from reset for each calibration test current."""
+def calibration_sequence(calibration_cycles=CALIBRATION_CYCLES + 1):
+    """One SAR search from reset for each calibration test current.
+
+    The code is final at the rising CLK edge after the last decision, so a
+    search that the next reset follows needs one cycle more than the column's
+    calibration to carry that edge.
+    """
     operations = []
     for current in CALIBRATION_TEST_UA:
         operations += [cal(reset=True, itest_ua=current)]
@@ -500,4 +505,4 @@ def build(name, **arguments):
 
 def default_set():
     """Every stimulus that the benches include."""
-    return [build(name) for name in ("column", "access", "calibration", "sweep", "supply")]
+    return [build(name) for name in ("column", "access", "supply")]

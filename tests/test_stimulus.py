@@ -83,12 +83,12 @@ def test_write_cycle_levels():
 
 def test_calibration_searches():
     stimulus = build("calibration")
-    assert stimulus.calibration_cycles == tuple(range(12))
-    assert stimulus.cycles == 12
+    assert stimulus.calibration_cycles == tuple(range(14))
+    assert stimulus.cycles == 14
     assert stimulus.reads == ()
     assert stimulus.sweep_codes == {}
 
-    for index in range(6):
+    for index in range(7):
         middle = cycle(index) + 3 * NS
         assert stimulus.level("sae", middle) == 1.0
         assert stimulus.level("sel0", middle) == 1.0
@@ -96,10 +96,10 @@ def test_calibration_searches():
         assert all(stimulus.level(f"wl{row}", middle) == 0.0 for row in range(16))
 
     # the second search starts from its own reset
-    assert stimulus.level("rst_n", cycle(5) + 9 * NS) == 1.0
-    assert stimulus.level("rst_n", cycle(6) + 3 * NS) == 0.0
-    assert stimulus.level("rst_n", cycle(6) + 7.025 * NS) == pytest.approx(0.5)
-    assert stimulus.level("rst_n", cycle(7)) == 1.0
+    assert stimulus.level("rst_n", cycle(6) + 9 * NS) == 1.0
+    assert stimulus.level("rst_n", cycle(7) + 3 * NS) == 0.0
+    assert stimulus.level("rst_n", cycle(7) + 7.025 * NS) == pytest.approx(0.5)
+    assert stimulus.level("rst_n", cycle(8)) == 1.0
 
 
 def test_sweep_codes():
@@ -257,7 +257,7 @@ def test_committed_files_are_current():
         [sys.executable, str(ROOT / "scripts" / "make_stimulus.py"), "--check"],
         capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stderr
-    assert [item.name for item in default_set()] == ["column", "access", "calibration", "sweep", "supply"]
+    assert [item.name for item in default_set()] == ["column", "access", "supply"]
 
 
 def test_ngspice_plays_the_file(tmp_path):
