@@ -69,9 +69,10 @@ Plan review
      - serious
      - cal_fsm holds TRIM at 10000 in reset, discards the first DECISION, and
        clears the trial bit on DECISION = 1.
-     - calibration starts its first search with the SR latch low and its second
-       with the latch high, at every corner. The reset test of cal_fsm is not
-       built yet and stands in the pending list.
+     - calibration runs two searches from reset at every corner. The reset
+       cycle's own comparison overwrites the SR latch before the first sampled
+       edge, so the discarded decision is never the power-up state. The reset
+       test of cal_fsm is not built yet and stands in the pending list.
    * - DR7
      - CI would run for hours.
      - serious
