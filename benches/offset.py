@@ -22,7 +22,7 @@ RESOLUTION_UA = 1 / 16
 RAW_HALF_UA = 2.0
 RAW_HALF_AT_END_CODE_UA = 8.0
 RESIDUAL_HALF_UA = 4.0
-IDLE_HALF_UA = 1.0
+IDLE_HALF_UA = 0.5
 
 TEST_NODES = ("dl", "dlb")
 
@@ -38,8 +38,6 @@ OPERATING_POINT_TOLERANCE_V = 1e-6
 # 10n and 15n ran and agreed; 10n and 20n agree at three tt samples to within
 # 1/16 uA on the idle threshold and exactly on the others.
 SEARCH_MAX_STEP = "10n"
-# a search run that stops on a time step too small runs once more with this
-SEARCH_RETRY_MAX_STEP = "2n"
 
 # The search run's own truncation-error tolerance (ngspice's default is 7).
 # At the project's reltol 1e-3 and the default, the search run put the residual
@@ -51,6 +49,13 @@ SEARCH_RETRY_MAX_STEP = "2n"
 # 1e-4, and the raw offset is within 1/16 uA of it. It leaves the operating
 # point, and so the check of the mismatch draw, as it is.
 SEARCH_OPTIONS = "trtol=2"
+
+# A search run that stops on a time step too small runs once more at a
+# tighter reltol. In the CI run of commit a2badc7 one ss_hot sample stopped in
+# a latch decision of the raw phase close to balance, at a largest step of 10n
+# and of 2n alike; at reltol 3e-4 it ran through, with the same thresholds as
+# a run in trapezoidal integration.
+SEARCH_RETRY_OPTIONS = "trtol=2 reltol=3e-4"
 
 # controller: its node holds the test current at 1 V for each uA
 CONTROLLER_FARAD = 1e-12
@@ -352,10 +357,10 @@ def calibration_deck(header, netlist, stimulus_file, end_ps):
     return "\n".join(lines + _control("calibration", CALIBRATION_VECTORS, f".tran 200p {_time(end_ps)}"))
 
 
-def search_deck(header, netlist, stimulus_file, plan_, max_step=SEARCH_MAX_STEP):
+def search_deck(header, netlist, stimulus_file, plan_, options=SEARCH_OPTIONS):
     lines = ["offset search"] + circuit(header, netlist, stimulus_file, "stand_in") + controller(plan_)
-    lines.append(f".option {SEARCH_OPTIONS}")
-    return "\n".join(lines + _control("search", SEARCH_VECTORS, f".tran 200p {{stimulus_stop}} 0 {max_step}"))
+    lines.append(f".option {options}")
+    return "\n".join(lines + _control("search", SEARCH_VECTORS, f".tran 200p {{stimulus_stop}} 0 {SEARCH_MAX_STEP}"))
 
 
 # the sample
@@ -403,21 +408,21 @@ class Sample:
         return trim_code(waves, end, self.vdd), operating_point(waves)
 
     def search(self, plan_):
-        def run(max_step):
+        def run(options):
             return self.simulate("search", plan_.sequence,
-                                 lambda path: search_deck(self.header, self.netlist, path, plan_, max_step),
+                                 lambda path: search_deck(self.header, self.netlist, path, plan_, options),
                                  SEARCH_VECTORS, sources=search_stimulus(plan_.sequence))
 
         try:
-            waves = run(SEARCH_MAX_STEP)
+            waves = run(SEARCH_OPTIONS)
         except MeasureError:
             log = self.folder / "search.log"
             if not log.is_file() or "timestep too small" not in log.read_text().lower():
                 raise
             log.rename(self.folder / "search.first.log")
-            self.notes.append(f"the search run stopped on a time step too small with a largest step of "
-                              f"{SEARCH_MAX_STEP} (search.first.log), and ran again with {SEARCH_RETRY_MAX_STEP}")
-            waves = run(SEARCH_RETRY_MAX_STEP)
+            self.notes.append(f"the search run stopped on a time step too small (search.first.log), "
+                              f"and ran again with {SEARCH_RETRY_OPTIONS}")
+            waves = run(SEARCH_RETRY_OPTIONS)
         return waves, operating_point(waves)
 
 

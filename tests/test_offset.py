@@ -152,7 +152,7 @@ def test_plan(code, raw_comparisons):
     counts = {}
     for slot in plan.slots:
         counts[slot.phase] = counts.get(slot.phase, 0) + 1
-    assert counts == {None: 1, "residual": 7, "idle_first_read": 5, "raw": raw_comparisons}
+    assert counts == {None: 1, "residual": 7, "idle_first_read": 4, "raw": raw_comparisons}
     assert plan.slots[0].phase is None and plan.slots[1].phase == "residual"
     assert len(plan.sequence.comparisons) == len(plan.slots)
     assert [item.cycle for item in plan.sequence.comparisons] == [slot.cycle for slot in plan.slots]
