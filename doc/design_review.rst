@@ -113,10 +113,14 @@ Second review of the plan
    * - 1
      - A bisection confined to a window around the SAR's code reports the
        window edge when the real offset lies outside it.
-     - ``measure.search.find_threshold`` simulates both ends first and widens
-       the window until the decisions differ, or fails.
-     - pytest case with an 11 uA raw offset and a SAR stuck at its end code;
-       offset bench.
+     - The offset bench's window for the raw offset is 4 uA wide about the
+       SAR's estimate, and 16 uA wide when the SAR ends at code 0 or 31. A
+       phase whose decisions all read alike prints the window edge as a bound,
+       with a note, and must have come within 1/16 uA of that edge; a phase
+       with an inconsistent bracket fails the sample.
+     - pytest cases of ``measure.threshold`` and of the search plan, and a
+       deck in which the controller meets a comparator at -9.3 uA with the
+       SAR at code 0.
    * - 2
      - Bias lines held on capacitors drift away during an idle period and
        start empty at power-up.

@@ -3,7 +3,6 @@ from .wrdata import Waveforms, read_wrdata
 from .waveform import average, crossing, crossings, delay, difference_at, value_at, worst
 from .bits import BitCheck, BitError, bit_errors, logic_level, sample_bits
 from .trim import Sweep, analyse_sweep, code_current_ua, code_error
-from .search import Threshold, find_threshold
 
 __all__ = [
     "MeasureError",
@@ -11,5 +10,4 @@ __all__ = [
     "average", "crossing", "crossings", "delay", "difference_at", "value_at", "worst",
     "BitCheck", "BitError", "bit_errors", "logic_level", "sample_bits",
     "Sweep", "analyse_sweep", "code_current_ua", "code_error",
-    "Threshold", "find_threshold",
 ]
