@@ -202,3 +202,130 @@ start-up device that stays off in operation (0.1 nA or less).
      - The results table was taken again from the sign-off run after the
        change.
      - README.
+
+Review of the benches
+---------------------
+
+The first circuit's netlists, waveforms and benches were read, and its whole
+CI was run again on a clean clone. The findings on the benches (R1 to R7), on
+margin under mismatch (M1 to M4) and on the CI time (T1) are below. Figures
+name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A read whose expected bit equals what DOUT held before its strobe
+       cannot fail, so a DOUT stuck at its power-up level passed part of the
+       column and weak-cell benches.
+     - serious
+     - The column sequence writes the checkerboard in two chains whose reads
+       alternate in state, so every read after the first expects the
+       complement of the read before. The weak-cell run reads a cell holding
+       the complement first, and each read must find DOUT at the complement
+       when SAE rises.
+     - pytest cases in which a DOUT stuck low or high fails both benches' bit
+       checks; column and weak_cell at every corner.
+   * - R2
+     - Several printed figures came from functions with no test of known
+       answer.
+     - medium
+     - Every figure of the column, access, supply, startup, calibration,
+       weak-cell and offset benches comes from a function with a case of
+       known answer on a synthetic waveform and a case off by a factor of two,
+       or with edges or signs swapped, that must fail. The cases found six
+       faults in the access, supply and startup post scripts (edges not
+       bounded to their read, settling rounded to a time step, a supply
+       current of the wrong sign that passed), which are fixed.
+     - tests/test_figures.py, test_benches.py, test_calibration.py,
+       test_weak_cell.py, test_offset.py.
+   * - R3
+     - A DAC sweep that never flips printed a clipped step.
+     - medium
+     - The calibration bench fails with a message that the DAC cannot reach
+       that test current.
+     - pytest case with a sweep of all zeros and one of all ones.
+   * - R4
+     - The weak cell was shifted in threshold and mobility only, and read at
+       code 16.
+     - serious
+     - The shift covers the threshold, mobility, width and length terms of the
+       kit's mismatch model of sg13_lv_nmos, each 3 sigma in the direction
+       that lowers the read current, on the selected cell's access and
+       pull-down devices. Each read uses the code of a SAR search at that
+       corner. The bench prints the cell's read current with and without the
+       shift.
+     - weak_cell at every corner. In the CI run of commit f0897d5 the weak cell
+       carries 80 to 85% of the nominal cell's current (17.4 against 20.8 uA
+       at tt).
+   * - R5
+     - A command bench passed a run whose ngspice log reported an aborted
+       simulation, a time step too small, an initial condition on a missing
+       node or a missing vector, or that stopped early.
+     - serious
+     - Every command deck ends with ``echo end of run``, and
+       ``measure.run.check_log`` fails on each of those messages, on an error
+       line and on a log without the last line.
+     - tests/test_run.py, one recorded fragment a case in tests/cases/.
+   * - R6
+     - The first comparison after idle time had never been run.
+     - medium
+     - The column bench calibrates, writes, sets DOUT, idles 1 us with SAE low
+       and the clock stopped, then reads a cell that must move DOUT. The
+       offset bench measures the first comparison after 1 us of idle time at
+       the SAR's code in every sample.
+     - column at every corner; the printed row ``idle_first_read_shift``
+       (in the CI run of commit f0897d5, -0.22 to +0.22 uA at tt and
+       -0.03 to +0.09 uA at ss_hot).
+   * - R7
+     - The calibration test current, the search length, the bitline load and
+       the number of reads were each written in two files.
+     - low
+     - The test currents and calibration length are defined once in
+       ``measure.stimulus`` and written into each bench's stimulus, the
+       bitline load once in ``measure.loads``, and the reads are counted from
+       the sequence.
+     - pytest cases of the stimulus.
+   * - M1
+     - The signed raw offset has a sigma of 3.1 uA at tt (64 samples), so a
+       few percent of amplifiers cannot be trimmed. The CI run of commit
+       f0897d5 gives 3.2 uA at tt and 1.2 uA at ss_hot, with one tt sample at
+       each end code.
+     - serious
+     - Not done yet.
+     - stands in the pending list as ``trim_coverage``.
+   * - M2
+     - The DAC step and ends come from the flip points of two sweeps, not from
+       currents.
+     - medium
+     - Not done yet.
+     - stands in the pending list as ``dac_current_step``.
+   * - M3
+     - No bench prints the DAC step under mismatch.
+     - medium
+     - Not done yet.
+     - stands in the pending list as ``dac_gain_mismatch``.
+   * - M4
+     - The residual after trim is one-sided, because the SAR search always
+       ends on one side of zero.
+     - low
+     - Not done yet.
+     - stands in the pending list as ``residual_centring``.
+   * - T1
+     - CI took 52 to 68 minutes on 8 cores (397 core-minutes), so a 2-core
+       machine would not finish within CI's 120 minutes.
+     - serious
+     - The offset bench calibrates in one ngspice run and measures every
+       threshold in a second run without XSPICE, the calibration sweep runs
+       without the logic, the column sequence has no idle cycles apart from
+       the idle period that it tests, and the simulator runs at reltol 1e-3
+       (3e-4 in the calibration decks, trtol 2 in the offset search).
+     - README, run times. The CI run of commit f0897d5 took 24 minutes on
+       8 cores and 160 CPU-minutes, at the budget's edge before any extracted
+       block is in.

@@ -140,3 +140,38 @@ Offset and calibration runs far over the CI budget
     current from each decision. The calibration sweep runs without the
     logic, and the column sequence has no idle cycles apart from the 1 us
     idle period that it tests.
+
+Offset thresholds off by up to 0.9 uA
+    The first cut of the offset search run, at reltol 1e-3 and ngspice's
+    default truncation tolerance, put the residual 0.8 to 0.9 uA and the
+    first read after idle up to 0.6 uA from runs of the same samples at
+    reltol 1e-4 (three tt samples). The charge that SAE's fall leaves on the
+    DAC's steering nodes came out about 30 mV wrong. The search run now sets
+    trtol 2, which gives the reltol 1e-4 thresholds to within 1/16 uA.
+
+Calibration sweep out of code order
+    At reltol 1e-3 each tt sweep read one code beside its flip point out of
+    order, which gave a code error of 1 LSB where runs at 3e-4 and 1e-4 give
+    0. The calibration decks now run at reltol 3e-4.
+
+Second calibration search never finished
+    With six cycles a search, the rising CLK edge that makes the first
+    search's code final fell on the second search's reset, and the second
+    search had no such edge at all. Each search of the calibration bench now
+    has seven cycles.
+
+Offset search stopped on a time step too small
+    In the CI run of commit a2badc7 one ss_hot sample stopped in a latch
+    decision close to balance, with a largest step of 10 ns and of 2 ns
+    alike. The search run now runs once more at reltol 3e-4 when that
+    happens, which ran through with the thresholds of a run in trapezoidal
+    integration, and says so in a note.
+
+Access figures taken from the wrong edges
+    The access post script took the first strobe after SAE rose with no
+    bound, word line 15 for every row other than 0, and the first DOUT
+    crossing, so a missing edge borrowed the next read's and a ringing output
+    read early. Every edge is now bounded to its read's cycle, the access time
+    is taken at DOUT's last crossing before the sample, settling is
+    interpolated between time steps, and a supply current of the wrong sign
+    fails. The known-answer tests that found these stay in the suite.

@@ -34,62 +34,77 @@ logic (cal_fsm) once after power-up, with the word lines off.
 
 ## Results
 
-Every figure below is from the `signoff run signoff/read_column.toml` inside
-`.ci/run` on a fresh clone of commit e1cbc82, on 2026-12-25 (62 minutes for the
-simulations on 8 cores, 68 minutes for the whole CI run). All figures are
-schematic, at the five corners of the specification: tt (1.20 V, 27 C),
-ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 100 C), sf_cold (1.08 V, -20 C) and
-fs_cold (1.32 V, -20 C). The offset rows use fixed-seed mismatch samples at tt
-and ss_hot. Nothing is drawn or extracted yet, and there is no model yet.
+Every figure below is from `.ci/run` on a fresh clone of commit f0897d5, on
+2026-12-25 (`signoff run signoff/read_column.toml`, 24 minutes for the whole
+CI run on 8 cores). All figures are schematic, at the five corners of the
+specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
+100 C), sf_cold (1.08 V, -20 C) and fs_cold (1.32 V, -20 C). The offset rows
+use fixed-seed mismatch samples at tt and ss_hot. Nothing is drawn or
+extracted yet, and there is no model yet. The run ended SIGNOFF OPEN: every
+item that failed stands in `signoff/pending`.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
 | column: calibrate, write and read 32 cells, bit errors | 0 | 0 | every corner | schematic |
-| access time, WL 50% to DOUT 50% | 2.5 ns | 2.09 ns | ss_hot (1.31 ns at tt) | schematic |
-| access time at tt, stretch | 1.8 ns | 1.31 ns | tt | schematic |
+| access time, WL 50% to DOUT 50% | 2.5 ns | 2.11 ns | ss_hot (1.32 ns at tt) | schematic |
+| access time at tt, stretch | 1.8 ns | 1.32 ns | tt | schematic |
 | weak cell, 3 sigma weak access and pull-down, bit errors | 0 | 0 | every corner | schematic |
 | bitline differential at the strobe | 200 mV | 86 mV | fs_cold | schematic |
 | calibration cycles | 20 | 6 | every corner | schematic |
 | calibration code against the exhaustive sweep | 1 LSB | 0 LSB | every corner | schematic |
-| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.70 uA | tt (0.48 uA at ss_hot) | schematic |
-| residual offset, 64 samples at tt, stretch | 1 uA | 0.70 uA | tt | schematic |
-| offset before trim, printed only | none | 7.2 uA | tt (2.9 uA at ss_hot) | schematic |
-| supply current, back-to-back reads at 100 MHz | 120 uA | 103.2 uA | tt | schematic |
+| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.97 uA | tt (0.47 uA at ss_hot) | schematic |
+| residual offset, 64 samples at tt, stretch | 1 uA | 0.97 uA | tt | schematic |
+| offset before trim, printed only | none | 7.4 uA | tt (2.9 uA at ss_hot) | schematic |
+| shift of the first comparison after 1 us idle, printed only | none | 0.22 uA | tt (0.09 uA at ss_hot) | schematic |
+| supply current, back-to-back reads at 100 MHz | 120 uA | 103.1 uA | tt | schematic |
 | trim DAC step (the project's own row) | 0.4 to 0.6 uA | 0.435 to 0.476 uA | 0.435 at sf_cold | schematic |
-| bias start-up, settling after VDD (the project's own row) | 1 us | 0.33 us | ss_cold | schematic |
+| bias start-up, settling after VDD | 1 us | 0.33 us | ss_cold | schematic |
 | model agreement | 15% | not built | | model |
 | calibration logic bench, reset test and flow | | not built | | |
 
-The DAC step is found from the flip points of the calibration sweeps at +5 and
--5 uA, so it is resolved to about 0.02 uA. Its end currents, extrapolated from
-the step, are -7.0 to +6.5 uA at sf_cold and -7.6 to +7.1 uA at tt. The planted
-fault `startup_device_off` missed the start-up row in the same run, as it must.
+Over the 64 tt samples the signed offset before trim has a sigma of 3.2 uA
+(-7.4 to +8.4 uA), and one sample each ends the SAR search at code 0 and at
+code 31. Over the 30 ss_hot samples the sigma is 1.2 uA. The residual after
+trim has a signed mean of +0.21 uA at tt and +0.20 uA at ss_hot, because the
+search always ends on one side of zero. The DAC step is found from the flip
+points of the calibration sweeps at +5 and -5 uA, so it is resolved to about
+0.02 uA, and its end currents, extrapolated from the step, are -7.0 to
++6.5 uA at sf_cold and -7.3 to +6.8 uA at tt. The weak cell carries 80 to 85%
+of the nominal cell's read current (17.4 against 20.8 uA at tt, 9.0 against
+11.1 uA at ss_hot). The planted fault `startup_device_off` missed the start-up
+row in the same run, as it must.
 
 The same run also printed these figures of the access bench (worst corner):
 load V_DS at the strobe 0.28 V (ss_hot), clamp V_SG 0.66 V (fs_cold), sense
-node 0.24 V (ss_hot), data-line settling 0.47 ns after WL (ss_cold),
-development after settling 0.37 ns (fs_cold), sense-node difference at the
-strobe 38 mV (ss_cold), VBP and VCLAMP deviation at the strobe 18.1 and
-18.4 mV (fs_cold), and SAE-to-WL skew 15 ps.
+node 0.25 V (ss_hot), data-line settling 0.47 ns after WL (ss_cold),
+development after settling 0.39 ns (fs_cold), sense-node difference at the
+strobe 39 mV (ss_cold), VBP and VCLAMP deviation at the strobe 18.1 and
+18.5 mV (fs_cold), and SAE-to-WL skew 14 ps.
 
 ### Bench run times
 
-Each bench was also run alone with `signoff sim` at tt on this machine, with
-other jobs sharing its cores, beside the plan's estimate.
+Core-minutes of each bench in the same CI run, as the time from the first to
+the last file of each run folder (`scripts/run_times.py`), with every core of
+the machine busy. The plan's figures are estimates for one run.
 
-| Bench | Plan | Measured at tt |
-|---|---|---|
-| column | 4 min | 17.3 min |
-| access | 2 min | 3.3 min |
-| weak_cell | 3 min | 4.7 min |
-| calibration | 2 min | 10.2 min |
-| offset | 0.7 min a sample | 2.2 min for one sample |
-| supply | 2 min | 2.8 min |
-| startup | not in the plan | 0.5 min |
+| Bench | Runs | Core-minutes | Plan, one run |
+|---|---|---|---|
+| column | 5 | 25.1 | 4 min |
+| access | 5 | 9.0 | 2 min |
+| weak_cell | 5 | 15.1 | 3 min |
+| calibration | 5 | 26.6 | 2 min |
+| offset | 94 | 93.7 | 0.7 min |
+| supply | 1 | 1.4 | 2 min |
+| startup | 5 | 4.2 | |
+| fault startup_device_off (startup) | 5 | 3.9 | |
 
-The whole sign-off run takes 62 minutes on 8 cores, above the 30 minutes that
-CI aims at. The offset bench (94 samples) and the five column runs take most
-of it.
+The whole CI run took 24.1 minutes on 8 cores and 159.6 CPU-minutes (the
+user time of the run, which includes the build and pytest). The spans of the
+run folders add up to 179 core-minutes, more than the CPU time, because
+other work shared the machine's cores. The column bench at tt, which
+`make column` runs after the build, took 3.9 minutes alone in a `signoff sim`
+run of commit 4219f35 (the same column sequence) on an otherwise idle
+machine.
 
 ## Ports
 
@@ -162,6 +177,38 @@ gate line down while the loop sits at zero current, and a skewed inverter
 turns it off once the diode conducts. The startup bench ramps VDD in 10 us and
 in 100 ns and times the settling of VBP, VCLAMP and the DAC gate line.
 
+## Benches
+
+Every bench drives the column through kit standard-cell buffers from 50 ps
+edges on a separate bench supply, and DOUT drives a kit inverter. The control
+waveforms of every bench come from one cycle definition in
+`measure.stimulus`. Benches share no results.
+
+| Bench | Runs | What it shows |
+|---|---|---|
+| column | one run with cal_fsm in d_cosim | calibration, then every cell written and read once in a checkerboard, with 1 us of idle time before the second read; every read after the first expects the complement of the read before |
+| access | one run with cal_fsm in d_cosim | calibration, then reads of rows 0 and 15 in both columns and both states; access time, bitline swing, headroom and bias-line figures at the strobe |
+| calibration | a SAR run with cal_fsm in d_cosim, and a sweep run of every code with TRIM from the bench | two searches from reset, with +5 and then -5 uA of test current at the data lines, against the exhaustive sweep at the same currents |
+| weak_cell | a calibration run with cal_fsm, then one run a row | each of the 16 cells read with its access and pull-down devices 3 sigma weak and every other cell holding the complement, at the corner's SAR code |
+| offset | a calibration run with cal_fsm, then one search run a mismatch sample | the amplifier, DAC and latch on the mux and the bitline capacitance; the test current that flips DOUT at the SAR's code (residual), at code 16 (raw), and for the first comparison after 1 us of idle time, each to 1/16 uA |
+| supply | one run with cal_fsm in d_cosim | average VDD current over ten back-to-back reads at 100 MHz |
+| startup | one run | the bias lines and the DAC reference from a 10 us and a 100 ns supply ramp and from the reference's zero-current state |
+
+Any XSPICE element (d_cosim or a single bridge) roughly doubles the time
+points that ngspice takes in every cycle, so the logic runs only in the runs
+where it acts. In the offset bench's search run a bench-side controller of
+behavioural sources and a capacitor steps the test current after each
+comparison from the DOUT that it read, and every threshold is then measured
+from the currents applied and the decisions. Both runs of a sample expand the
+same devices in the same order, so they draw the same mismatch, and the bench
+fails when their operating points differ by more than 1 uV.
+
+The simulator runs at reltol 1e-3. The calibration decks run at 3e-4, because
+decisions within a few tens of nA of balance came out of code order at 1e-3,
+and the offset search run at trtol 2, because at the default the charge left
+by SAE's fall on the DAC's steering nodes put its thresholds up to 0.9 uA from
+a run at reltol 1e-4.
+
 ## Getting started
 
 The project needs these tools on PATH: ngspice 45 with OSDI, Icarus Verilog
@@ -177,7 +224,7 @@ On a fresh clone, with those tools installed:
     make test       # pytest, then signoff run on every configuration in signoff/
 
 `.ci/run` installs the system packages, builds from source and runs `make test`,
-which takes about 70 minutes on 8 cores.
+which takes about 25 minutes on 8 cores.
 
 ## Layout of the repository
 
@@ -185,8 +232,9 @@ which takes about 70 minutes on 8 cores.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block; read_column.spice is generated by scripts/make_read_column.py |
 | logic/ | cal_fsm.sv, the SAR calibration logic |
-| benches/ | ngspice decks, the two command benches (weak_cell.py, offset.py) and their shared includes; benches/stimulus/ is generated by scripts/make_stimulus.py |
-| measure/ | Python measurements: waveform reading, crossings, bit checks, sweep analysis, offset search, bench stimulus |
+| benches/ | ngspice decks, the three command benches (calibration.py, weak_cell.py, offset.py) and their shared includes; benches/stimulus/ is generated by scripts/make_stimulus.py |
+| measure/ | Python measurements: waveform reading, crossings, bit checks, sweep analysis, thresholds from search decisions, bench stimulus, wire-load estimates |
+| scripts/ | generators of the top-level netlist and the bench stimulus, and run_times.py, which adds up the core-minutes of a sign-off run |
 | tests/ | pytest cases; tests/cases/ holds inputs the project wrote itself, and tests/faults/ the patches that plant deliberate faults for `signoff run` |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | design review and design failures |
