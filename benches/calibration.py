@@ -8,28 +8,10 @@ from measure import stimulus  # noqa: E402
 from measure.benches import matching, print_figures  # noqa: E402
 from measure.calibration import (SEARCH_VECTORS, SWEEP_VECTORS, calibration_figures,  # noqa: E402
                                  searches, sweep_decisions)
-from measure.run import ROOT, environment, ngspice, standard_cells  # noqa: E402
+from measure.run import column_deck, environment, ngspice  # noqa: E402
 
 def deck_text(title, sequence_file, vectors, header, netlist, logic):
-    lines = [title,
-             f".include {header}",
-             f".include {netlist}",
-             f".include {standard_cells()}"]
-    if logic:
-        lines += [f'.model cal_fsm_logic d_cosim simulation="ivlng" '
-                  f'sim_args=["{ROOT}/build/logic/cal_fsm.vvp"] delay=10p',
-                  f".include {ROOT}/benches/include/cal_fsm_cosim.spice"]
-    trim = "trim_from_logic" if logic else "trim_fixed"
-    lines += [f".include {sequence_file}",
-              f".include {ROOT}/benches/include/column_drivers.spice",
-              f".include {ROOT}/benches/include/{trim}.spice",
-              f".include {ROOT}/circuits/read_column.spice",
-              "",
-              "vdd vdd 0 {vdd}",
-              "vddb vddb 0 {vdd}",
-              "xdut vdd 0 " + " ".join(f"wl{row}" for row in range(stimulus.ROWS))
-              + " pre_b eq_b sel0 sel1 we din sae trim4 trim3 trim2 trim1 trim0 dout read_column",
-              ""]
+    lines = column_deck(title, header, netlist, sequence_file, logic) + [""]
     if logic:
         lines += ["* the first search starts from a low SR latch",
                   ".ic v(xdut.xsa.q)=0 v(xdut.xsa.qb)={vdd}",

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, bit_errors, crossings, logic_level, read_wrdata, value_at  # noqa: E402
 from measure import stimulus  # noqa: E402
 from measure.benches import matching, trim_code  # noqa: E402
-from measure.run import ROOT, device_sizes, environment, ngspice, standard_cells  # noqa: E402
+from measure.run import ROOT, column_deck, device_sizes, environment, ngspice  # noqa: E402
 
 SIGMAS = 3
 WEAK_DEVICES = ("xax_q", "xax_qb", "xpd_q", "xpd_qb")
@@ -174,25 +174,7 @@ class Bench:
     def column(self, title, sequence, logic):
         sequence_file = self.folder / f"{sequence.name}.spice"
         sequence_file.write_text(sequence.spice())
-        lines = [title,
-                 f".include {self.header}",
-                 f".include {self.netlist}",
-                 f".include {standard_cells()}"]
-        if logic:
-            lines += [f'.model cal_fsm_logic d_cosim simulation="ivlng" '
-                      f'sim_args=["{ROOT}/build/logic/cal_fsm.vvp"] delay=10p',
-                      f".include {ROOT}/benches/include/cal_fsm_cosim.spice"]
-        trim = "trim_from_logic" if logic else "trim_fixed"
-        lines += [f".include {sequence_file}",
-                  f".include {ROOT}/benches/include/column_drivers.spice",
-                  f".include {ROOT}/benches/include/{trim}.spice",
-                  f".include {ROOT}/circuits/read_column.spice",
-                  "",
-                  "vdd vdd 0 {vdd}",
-                  "vddb vddb 0 {vdd}",
-                  "xdut vdd 0 " + " ".join(f"wl{row}" for row in range(stimulus.ROWS))
-                  + " pre_b eq_b sel0 sel1 we din sae trim4 trim3 trim2 trim1 trim0 dout read_column"]
-        return lines
+        return column_deck(title, self.header, self.netlist, sequence_file, logic)
 
     def run(self, name, lines, vectors, sequence=None):
         deck = self.folder / f"{name}.sp"

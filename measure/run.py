@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 from .errors import MeasureError
+from .loads import ROWS
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -68,3 +69,30 @@ def standard_cells():
     if not path.is_file():
         raise MeasureError(f"no standard-cell netlist at {path}")
     return path
+
+
+def column_deck(title, header, netlist, stimulus_file, logic):
+    """Lines of a deck of the whole column on its bench drivers, up to its analysis.
+
+    With ``logic`` TRIM comes from cal_fsm in d_cosim, otherwise from the
+    bench's code alone.
+    """
+    lines = [title,
+             f".include {header}",
+             f".include {netlist}",
+             f".include {standard_cells()}"]
+    if logic:
+        lines += [f'.model cal_fsm_logic d_cosim simulation="ivlng" '
+                  f'sim_args=["{ROOT}/build/logic/cal_fsm.vvp"] delay=10p',
+                  f".include {ROOT}/benches/include/cal_fsm_cosim.spice"]
+    trim = "trim_from_logic" if logic else "trim_fixed"
+    word_lines = " ".join(f"wl{row}" for row in range(ROWS))
+    lines += [f".include {stimulus_file}",
+              f".include {ROOT}/benches/include/column_drivers.spice",
+              f".include {ROOT}/benches/include/{trim}.spice",
+              f".include {ROOT}/circuits/read_column.spice",
+              "",
+              "vdd vdd 0 {vdd}",
+              "vddb vddb 0 {vdd}",
+              f"xdut vdd 0 {word_lines} pre_b eq_b sel0 sel1 we din sae trim4 trim3 trim2 trim1 trim0 dout read_column"]
+    return lines
