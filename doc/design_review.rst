@@ -326,6 +326,7 @@ name the run that made them.
        without the logic, the column sequence has no idle cycles apart from
        the idle period that it tests, and the simulator runs at reltol 1e-3
        (3e-4 in the calibration decks, trtol 2 in the offset search).
-     - README, run times. The CI run of commit f0897d5 took 24 minutes on
-       8 cores and 160 CPU-minutes, at the budget's edge before any extracted
-       block is in.
+     - README, run times. The CI run of commit 52fa385 took 21.6 minutes on
+       8 cores and 144 CPU-minutes (f0897d5, with other work on the machine,
+       24 minutes and 160), close to the budget before any extracted block is
+       in.

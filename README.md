@@ -34,9 +34,10 @@ logic (cal_fsm) once after power-up, with the word lines off.
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone of commit f0897d5, on
-2026-12-25 (`signoff run signoff/read_column.toml`, 24 minutes for the whole
-CI run on 8 cores). All figures are schematic, at the five corners of the
+Every figure below is from `.ci/run` on a fresh clone of commit 52fa385, on
+2026-12-25 (`signoff run signoff/read_column.toml`, 21.6 minutes for the whole
+CI run on 8 cores). The run of commit f0897d5 before it gave the same value
+for every row at every corner and sample. All figures are schematic, at the five corners of the
 specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
 100 C), sf_cold (1.08 V, -20 C) and fs_cold (1.32 V, -20 C). The offset rows
 use fixed-seed mismatch samples at tt and ss_hot. Nothing is drawn or
@@ -89,19 +90,20 @@ the machine busy. The plan's figures are estimates for one run.
 
 | Bench | Runs | Core-minutes | Plan, one run |
 |---|---|---|---|
-| column | 5 | 25.1 | 4 min |
-| access | 5 | 9.0 | 2 min |
-| weak_cell | 5 | 15.1 | 3 min |
-| calibration | 5 | 26.6 | 2 min |
-| offset | 94 | 93.7 | 0.7 min |
-| supply | 1 | 1.4 | 2 min |
-| startup | 5 | 4.2 | |
-| fault startup_device_off (startup) | 5 | 3.9 | |
+| column | 5 | 23.7 | 4 min |
+| access | 5 | 8.6 | 2 min |
+| weak_cell | 5 | 13.9 | 3 min |
+| calibration | 5 | 23.0 | 2 min |
+| offset | 94 | 82.9 | 0.7 min |
+| supply | 1 | 1.3 | 2 min |
+| startup | 5 | 4.1 | |
+| fault startup_device_off (startup) | 5 | 3.7 | |
 
-The whole CI run took 24.1 minutes on 8 cores and 159.6 CPU-minutes (the
+The whole CI run took 21.6 minutes on 8 cores and 143.7 CPU-minutes (the
 user time of the run, which includes the build and pytest). The spans of the
-run folders add up to 179 core-minutes, more than the CPU time, because
-other work shared the machine's cores. The column bench at tt, which
+run folders add up to 161 core-minutes, more than the CPU time, because
+other work shared the machine's cores (the run of f0897d5 took 24.1 minutes
+and 159.6 CPU-minutes with more of it). The column bench at tt, which
 `make column` runs after the build, took 3.9 minutes alone in a `signoff sim`
 run of commit 4219f35 (the same column sequence) on an otherwise idle
 machine.
