@@ -21,8 +21,8 @@ xstroben strobe_b sharp2 VSS VSS sg13_lv_nmos w=1u    l=0.13u ng=1  $ fast falli
 
 * latch
 xtail tail  strobe_b VDD   VDD sg13_lv_pmos w=2.5u l=0.13u ng=2  $ limits the pair overdrive, which raises the gain ahead of xcp
-xin1  node1 SN       tail  VDD sg13_lv_pmos w=24u  l=0.26u ng=6  $ the kit's 2 nm length term swamps vt at 0.13 um, so double length, 6.2 um2
-xin2  node2 SNB      tail  VDD sg13_lv_pmos w=24u  l=0.26u ng=6  $ as xin1
+xin1  node1 SN       tail  VDD sg13_lv_pmos w=32u  l=0.26u ng=8  $ the kit's 2 nm length term swamps vt at 0.13 um, so double length, 8.3 um2
+xin2  node2 SNB      tail  VDD sg13_lv_pmos w=32u  l=0.26u ng=8  $ as xin1
 xcp1  out1  out2     node1 VDD sg13_lv_pmos w=3u   l=0.13u ng=1  $ its vt mismatch reaches the input nearly undivided
 xcp2  out2  out1     node2 VDD sg13_lv_pmos w=3u   l=0.13u ng=1  $ as xcp1
 xcn1  out1  out2     VSS   VSS sg13_lv_nmos w=2u   l=0.2u  ng=1  $ 0.4 um2 for matching, lower vt than minimum length

@@ -156,7 +156,7 @@ of its level, so that the bias lines and the DAC reference have settled.
 
 ## Design notes
 
-The load reference current is set by a 540-square rppd resistor on a
+The load reference current is set by a 680-square rppd resistor on a
 diode-connected PMOS, and is mirrored to the loads (twelve times) and to the
 replica branch at a quarter of the load current. The reference and the replica
 run continuously, and kit MIM capacitors hold the load gate line VBP (about
@@ -164,7 +164,10 @@ run continuously, and kit MIM capacitors hold the load gate line VBP (about
 clamp source, so the load branches conduct only while SAE is high. The sinks
 stay on, which holds the sense nodes at VSS between reads, and the data lines
 settle from VDD in about 0.4 ns after the word line. The strobe is SAE delayed
-by an inverter chain inside strongarm_latch.
+by an inverter chain inside strongarm_latch. The latch input pair is 24 um by
+0.26 um, twice the minimum length, because the kit's length mismatch is an
+absolute 2 nm that does not shrink with area and set most of the latch's
+offset at minimum length.
 
 The 32 DAC units have a reference of their own, because a VDD - V_SG reference
 loses about half its current at 1.08 V and slow thresholds. It is a
