@@ -298,8 +298,15 @@ name the run that made them.
        f0897d5 gives 3.2 uA at tt and 1.2 uA at ss_hot, with one tt sample at
        each end code.
      - serious
-     - Not done yet.
-     - stands in the pending list as ``trim_coverage``.
+     - Scratch runs with mismatch on one device group at a time found the
+       latch's share 2.5 times larger at tt, through the kit's absolute
+       length term on the 0.13 um devices and a sink transimpedance half that
+       of ss_hot. The latch input pair is now 32 um by 0.26 um, the sinks
+       1.02 um and the load reference 680 squares. A pair of 24 um missed the
+       row at 1.64 uA (CI run of commit d4c60a4).
+     - the project's own row ``raw_offset_sigma`` (1.6 uA over 30 samples at
+       tt and ss_hot): 1.52 and 0.85 uA in the CI run of commit 551212a,
+       1.43 uA over the 64 tt samples.
    * - M2
      - The DAC step and ends come from the flip points of two sweeps, not from
        currents.
@@ -326,7 +333,7 @@ name the run that made them.
        without the logic, the column sequence has no idle cycles apart from
        the idle period that it tests, and the simulator runs at reltol 1e-3
        (3e-4 in the calibration decks, trtol 2 in the offset search).
-     - README, run times. The CI run of commit 52fa385 took 21.6 minutes on
-       8 cores and 144 CPU-minutes (f0897d5, with other work on the machine,
+     - README, run times. The CI run of commit 551212a took 19.1 minutes on
+       8 cores and 140 CPU-minutes (f0897d5, with other work on the machine,
        24 minutes and 160), close to the budget before any extracted block is
        in.

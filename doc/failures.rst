@@ -80,6 +80,25 @@ Latch offset too large
     to 3 um and the NMOS to 2 um by 0.2 um. The same runs give 6.1 mV sigma, at
     the cost of the decision time (228 ps against 175 ps at tt for 30 mV).
 
+Raw offset 2.5 times wider at tt than at ss_hot
+    The signed offset before trim had a sigma of 3.2 uA at tt and 1.2 uA at
+    ss_hot (CI run of commit 52fa385), so a few percent of amplifiers could
+    not be trimmed. Scratch runs with the kit's mismatch switched on one
+    device group at a time (32 seeds at tt, 16 at ss_hot, reltol 1e-3) put
+    2.5 uA of it at tt in the latch and 0.85 uA in the front end. The latch
+    alone showed 11 mV at tt against 5.6 mV at ss_hot, most of it from the
+    kit's absolute 2 nm length term, which does not shrink with area and
+    weighs most on 0.13 um devices in strong inversion, and the sinks'
+    transimpedance at tt was half that at ss_hot (3.2 against 6.2 kOhm). The
+    sinks were narrowed from 1.2 to 1.02 um and the load reference resistor
+    lengthened from 540 to 680 squares, which raises the transimpedance by
+    about 17% with the ss_hot sense node unchanged, and the input pair was
+    lengthened to 0.26 um. At 24 um wide the pair gave 1.35 uA at tt in the
+    scratch runs but 1.64 uA over the 30 tt samples of the CI run of commit
+    d4c60a4 (0.87 uA at ss_hot), over the 1.6 uA row. At 32 um it gives
+    1.52 uA over the same 30 tt samples (signoff sim, commit 551212a), at
+    the cost of access time (2.40 ns against 2.11 ns at ss_hot).
+
 Bitcell, mux and precharge
 --------------------------
 

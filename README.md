@@ -34,10 +34,9 @@ logic (cal_fsm) once after power-up, with the word lines off.
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone of commit 52fa385, on
-2026-12-25 (`signoff run signoff/read_column.toml`, 21.6 minutes for the whole
-CI run on 8 cores). The run of commit f0897d5 before it gave the same value
-for every row at every corner and sample. All figures are schematic, at the five corners of the
+Every figure below is from `.ci/run` on a fresh clone of commit 551212a, on
+2026-12-25 (`signoff run signoff/read_column.toml`, 19.1 minutes for the whole
+CI run on 8 cores). All figures are schematic, at the five corners of the
 specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
 100 C), sf_cold (1.08 V, -20 C) and fs_cold (1.32 V, -20 C). The offset rows
 use fixed-seed mismatch samples at tt and ss_hot. Nothing is drawn or
@@ -47,40 +46,43 @@ item that failed stands in `signoff/pending`.
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
 | column: calibrate, write and read 32 cells, bit errors | 0 | 0 | every corner | schematic |
-| access time, WL 50% to DOUT 50% | 2.5 ns | 2.11 ns | ss_hot (1.32 ns at tt) | schematic |
-| access time at tt, stretch | 1.8 ns | 1.32 ns | tt | schematic |
+| access time, WL 50% to DOUT 50% | 2.5 ns | 2.40 ns | ss_hot (1.50 ns at tt) | schematic |
+| access time at tt, stretch | 1.8 ns | 1.50 ns | tt | schematic |
 | weak cell, 3 sigma weak access and pull-down, bit errors | 0 | 0 | every corner | schematic |
-| bitline differential at the strobe | 200 mV | 86 mV | fs_cold | schematic |
+| bitline differential at the strobe | 200 mV | 101 mV | fs_cold | schematic |
 | calibration cycles | 20 | 6 | every corner | schematic |
 | calibration code against the exhaustive sweep | 1 LSB | 0 LSB | every corner | schematic |
-| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.97 uA | tt (0.47 uA at ss_hot) | schematic |
-| residual offset, 64 samples at tt, stretch | 1 uA | 0.97 uA | tt | schematic |
-| offset before trim, printed only | none | 7.4 uA | tt (2.9 uA at ss_hot) | schematic |
-| shift of the first comparison after 1 us idle, printed only | none | 0.22 uA | tt (0.09 uA at ss_hot) | schematic |
-| supply current, back-to-back reads at 100 MHz | 120 uA | 103.1 uA | tt | schematic |
-| trim DAC step (the project's own row) | 0.4 to 0.6 uA | 0.435 to 0.476 uA | 0.435 at sf_cold | schematic |
+| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.53 uA | ss_hot (0.47 uA at tt) | schematic |
+| residual offset, 64 samples at tt, stretch | 1 uA | 0.47 uA | tt | schematic |
+| offset before trim, printed only | none | 3.7 uA | tt (2.1 uA at ss_hot) | schematic |
+| sigma of the offset before trim, 30 samples (the project's own row) | 1.6 uA | 1.52 uA | tt (0.85 uA at ss_hot) | schematic |
+| shift of the first comparison after 1 us idle, printed only | none | 0.09 uA | tt and ss_hot | schematic |
+| supply current, back-to-back reads at 100 MHz | 120 uA | 109.6 uA | tt | schematic |
+| trim DAC step (the project's own row) | 0.4 to 0.6 uA | 0.417 to 0.476 uA | 0.417 at tt | schematic |
 | bias start-up, settling after VDD | 1 us | 0.33 us | ss_cold | schematic |
 | model agreement | 15% | not built | | model |
 | calibration logic bench, reset test and flow | | not built | | |
 
-Over the 64 tt samples the signed offset before trim has a sigma of 3.2 uA
-(-7.4 to +8.4 uA), and one sample each ends the SAR search at code 0 and at
-code 31. Over the 30 ss_hot samples the sigma is 1.2 uA. The residual after
-trim has a signed mean of +0.21 uA at tt and +0.20 uA at ss_hot, because the
-search always ends on one side of zero. The DAC step is found from the flip
-points of the calibration sweeps at +5 and -5 uA, so it is resolved to about
-0.02 uA, and its end currents, extrapolated from the step, are -7.0 to
-+6.5 uA at sf_cold and -7.3 to +6.8 uA at tt. The weak cell carries 80 to 85%
-of the nominal cell's read current (17.4 against 20.8 uA at tt, 9.0 against
-11.1 uA at ss_hot). The planted fault `startup_device_off` missed the start-up
-row in the same run, as it must.
+Over the 64 tt samples the signed offset before trim has a sigma of 1.43 uA
+(-3.7 to +3.2 uA) and the SAR codes run from 5 to 23. Over the 30 ss_hot
+samples the sigma is 0.84 uA. The residual after trim has a signed mean of
++0.22 uA at tt and +0.20 uA at ss_hot, because the search always ends on one
+side of zero. The DAC step is found from the flip points of the calibration
+sweeps at +5 and -5 uA, so it is resolved to about 0.02 uA, and its end
+currents, extrapolated from the step, are -6.7 to +6.25 uA at tt and -7.0 to
++6.5 uA at sf_cold. The step at tt read 0.455 uA before the latch and sink
+change (CI run of commit 52fa385); the DAC itself did not change, and the
+step in current at codes 0, 16 and 31 is not measured yet. The weak cell
+carries 80 to 85% of the nominal cell's read current (17.2 against 20.6 uA at
+tt, 9.0 against 11.0 uA at ss_hot). The planted fault `startup_device_off`
+missed the start-up row in the same run, as it must.
 
 The same run also printed these figures of the access bench (worst corner):
-load V_DS at the strobe 0.28 V (ss_hot), clamp V_SG 0.66 V (fs_cold), sense
-node 0.25 V (ss_hot), data-line settling 0.47 ns after WL (ss_cold),
-development after settling 0.39 ns (fs_cold), sense-node difference at the
-strobe 39 mV (ss_cold), VBP and VCLAMP deviation at the strobe 18.1 and
-18.5 mV (fs_cold), and SAE-to-WL skew 14 ps.
+load V_DS at the strobe 0.31 V (ss_hot), clamp V_SG 0.65 V (fs_cold), sense
+node 0.24 V (ss_hot), data-line settling 0.52 ns after WL (ss_cold),
+development after settling 0.36 ns (fs_cold), sense-node difference at the
+strobe 43 mV (ss_cold), VBP and VCLAMP deviation at the strobe 17.7 and
+17.2 mV (fs_cold), and SAE-to-WL skew 14 ps.
 
 ### Bench run times
 
@@ -90,23 +92,20 @@ the machine busy. The plan's figures are estimates for one run.
 
 | Bench | Runs | Core-minutes | Plan, one run |
 |---|---|---|---|
-| column | 5 | 23.7 | 4 min |
-| access | 5 | 8.6 | 2 min |
-| weak_cell | 5 | 13.9 | 3 min |
-| calibration | 5 | 23.0 | 2 min |
-| offset | 94 | 82.9 | 0.7 min |
+| column | 5 | 19.9 | 4 min |
+| access | 5 | 7.0 | 2 min |
+| weak_cell | 5 | 12.9 | 3 min |
+| calibration | 5 | 20.2 | 2 min |
+| offset | 94 | 72.4 | 0.7 min |
 | supply | 1 | 1.3 | 2 min |
-| startup | 5 | 4.1 | |
-| fault startup_device_off (startup) | 5 | 3.7 | |
+| startup | 5 | 3.7 | |
+| fault startup_device_off (startup) | 5 | 3.3 | |
 
-The whole CI run took 21.6 minutes on 8 cores and 143.7 CPU-minutes (the
-user time of the run, which includes the build and pytest). The spans of the
-run folders add up to 161 core-minutes, more than the CPU time, because
-other work shared the machine's cores (the run of f0897d5 took 24.1 minutes
-and 159.6 CPU-minutes with more of it). The column bench at tt, which
-`make column` runs after the build, took 3.9 minutes alone in a `signoff sim`
-run of commit 4219f35 (the same column sequence) on an otherwise idle
-machine.
+The whole CI run took 19.1 minutes on 8 cores and 140.2 CPU-minutes (the
+user time of the run, which includes the build and pytest). The column bench
+at tt, which `make column` runs after the build, took 3.9 minutes alone in a
+`signoff sim` run of commit 4219f35 (the same column sequence) on an
+otherwise idle machine.
 
 ## Ports
 
@@ -164,7 +163,7 @@ run continuously, and kit MIM capacitors hold the load gate line VBP (about
 clamp source, so the load branches conduct only while SAE is high. The sinks
 stay on, which holds the sense nodes at VSS between reads, and the data lines
 settle from VDD in about 0.4 ns after the word line. The strobe is SAE delayed
-by an inverter chain inside strongarm_latch. The latch input pair is 24 um by
+by an inverter chain inside strongarm_latch. The latch input pair is 32 um by
 0.26 um, twice the minimum length, because the kit's length mismatch is an
 absolute 2 nm that does not shrink with area and set most of the latch's
 offset at minimum length.
