@@ -10,6 +10,7 @@ from measure.calibration import (SEARCH_VECTORS, SWEEP_VECTORS, calibration_figu
                                  searches, sweep_decisions)
 from measure.run import column_deck, environment, ngspice  # noqa: E402
 
+
 def deck_text(title, sequence_file, vectors, header, netlist, logic):
     lines = column_deck(title, header, netlist, sequence_file, logic) + [""]
     if logic:

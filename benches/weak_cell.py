@@ -34,6 +34,16 @@ class Mismatch:
     length_m: float
 
 
+def single_number(found, name, source, what="value"):
+    """The one number that a search of a text found for name."""
+    if len(found) != 1:
+        raise MeasureError(f"{source}: expected one {what} of {name}, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{source}: {name} is {found[0]!r}, not a number") from None
+
+
 def read_mismatch(path):
     try:
         text = Path(path).read_text()
@@ -43,12 +53,7 @@ def read_mismatch(path):
     for term in ("delvto", "factuo", "dw", "dl"):
         name = f"sg13g2_lv_nmos_{term}_mm"
         found = re.findall(rf"^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-        if len(found) != 1:
-            raise MeasureError(f"{path}: expected one value of {name}, found {len(found)}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise MeasureError(f"{path}: {name} is {found[0]!r}, not a number") from None
+        value = single_number(found, name, path)
         if not value > 0:
             raise MeasureError(f"{path}: {name} is {value}, not positive")
         values[term] = value
@@ -96,12 +101,7 @@ def printed_values(text, names, source):
     values = {}
     for name in names:
         found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-        if len(found) != 1:
-            raise MeasureError(f"{source}: expected one printed value of {name}, found {len(found)}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise MeasureError(f"{source}: {name} is {found[0]!r}, not a number") from None
+        value = single_number(found, name, source, "printed value")
         if not math.isfinite(value):
             raise MeasureError(f"{source}: {name} is {value}")
         values[name] = value
