@@ -6,9 +6,9 @@ BUILD := build
 VENV := $(BUILD)/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic netlist stimulus venv test column clean
+.PHONY: all logic netlist stimulus loads layout venv test column clean
 
-all: logic netlist stimulus
+all: logic netlist stimulus loads
 
 # d_cosim with simulation="ivlng" runs the vvp file through libvvp
 logic: $(BUILD)/logic/cal_fsm.vvp
@@ -26,6 +26,19 @@ circuits/read_column.spice: scripts/make_read_column.py measure/loads.py $(VENV)
 # the stimulus generator imports the measurement package, so it needs the venv
 stimulus: venv measure/stimulus.py scripts/make_stimulus.py
 	$(VENV)/bin/python scripts/make_stimulus.py
+
+loads: benches/include/loads.spice
+
+benches/include/loads.spice: scripts/make_loads.py measure/loads.py $(VENV)/.installed
+	$(VENV)/bin/python scripts/make_loads.py
+
+# drawn blocks, one KLayout run at a time because the kit's PCells are built on load
+LAYOUTS := sense_frontend strongarm_latch trim_dac
+layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
+
+$(BUILD)/gds/%.gds: scripts/layout/%.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
 venv: $(VENV)/.installed
 

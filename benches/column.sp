@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
 xdut vdd 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_b eq_b sel0 sel1 we din sae trim4 trim3 trim2 trim1 trim0 dout read_column
++ pre_b eq_b sel0 sel1 we din sae trim4 trim3 trim2 trim1 trim0 column_cal_done dout read_column
 
 .tran 200p {stimulus_stop} 0 1n
 .control

@@ -1,7 +1,8 @@
 startup: bias lines and the DAC reference from two supply ramps and from zero current
 
 * amplifier and DAC with the latch on the sense nodes, held idle by kit
-* drivers on the bench supply: precharge and equalize on, SAE low, TRIM 10000
+* drivers on the bench supply: precharge and equalize on, SAE low, TRIM 10000,
+* CAL_DONE high
 .subckt bias_under_test vdd vddb
 vsrc_low src_low 0 0
 xdrv_pre_b pre_b src_low vddb 0 sg13g2_buf_4
@@ -12,8 +13,9 @@ xdrv_trim3 trim3 src_low vddb 0 sg13g2_buf_1
 xdrv_trim2 trim2 src_low vddb 0 sg13g2_buf_1
 xdrv_trim1 trim1 src_low vddb 0 sg13g2_buf_1
 xdrv_trim0 trim0 src_low vddb 0 sg13g2_buf_1
+xdrv_cal_done cal_done vddb vddb 0 sg13g2_buf_1
 xfe dl dlb sn snb sae pre_b eq_b vbp vdd 0 sense_frontend
-xdac sn snb sae trim4 trim3 trim2 trim1 trim0 vdd 0 trim_dac
+xdac sn snb sae trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac
 xsa sn snb sae dout vdd 0 strongarm_latch
 xload dout_b dout vddb 0 sg13g2_inv_1
 .ends bias_under_test

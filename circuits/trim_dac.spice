@@ -1,5 +1,5 @@
 * 5-bit offset-binary current trim across the sense nodes
-.subckt trim_dac SN SNB SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
+.subckt trim_dac SN SNB SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_DONE VDD VSS
 
 * unit reference
 * a threshold-difference loop: the short diode's higher threshold, less the
@@ -9,7 +9,7 @@ xref_pd VBD VBD VDD VDD sg13_lv_pmos w=0.6u l=1.1u ng=4  $ four unit fingers, so
 xref_pm VBN VBD VDD VDD sg13_lv_pmos w=0.6u l=1.1u ng=4  $ as xref_pd
 xref_nd VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.13u  $ short channel for the high threshold, 4 um for 5 mV sigma
 xref_ns VBD VBN ref_s VSS sg13_lv_nmos w=8u l=2u  $ long channel for the low threshold
-xref_r ref_s VSS VSS rppd w=0.5u l=280u  $ 560 squares, 0.14 V at about 1 uA
+xref_r ref_s VSS VSS rppd w=0.5u l=240u  $ 480 squares, about 1.2 uA
 xref_c VDD VBD cap_cmim w=10u l=10u  $ about 0.15 pF against the steering kicks on the unit gates
 
 * start-up
@@ -24,6 +24,12 @@ xsae_n1 sae_b SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small load on SAE
 xsae_p1 sae_b SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ twice the nmos for even edges
 xsae_n2 sae_on sae_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ drives twelve nand gates and six VSS switches
 xsae_p2 sae_on sae_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ as xsae_n2
+
+* search enable, SAE while CAL_DONE is low
+xsearch_p1 search_mid CAL_DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ series pair, twice the nmos
+xsearch_p2 sae_search sae_b search_mid VDD sg13_lv_pmos w=0.6u l=0.13u  $ as xsearch_p1
+xsearch_n1 sae_search CAL_DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ one nand and one switch of load
+xsearch_n2 sae_search sae_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xsearch_n1
 
 * code buffers
 xb4 t4 tb4 TRIM4 VDD VSS trim_dac_bit_buffer
@@ -40,6 +46,9 @@ xs2 u2 SN SNB t2 tb2 sae_on VDD VSS trim_dac_steer width=1.2u
 xs1 u1 SN SNB t1 tb1 sae_on VDD VSS trim_dac_steer width=0.6u
 xs0 u0 SN SNB t0 tb0 sae_on VDD VSS trim_dac_steer width=0.3u
 xsf uf SN SNB VSS VDD sae_on VDD VSS trim_dac_steer width=0.3u
+* one more unit on SNB during the search only, half a step toward zero, so the
+* search ends on the code nearest balance instead of the last code that reads zero
+xsh uh SN SNB VSS VDD sae_search VDD VSS trim_dac_steer width=0.3u
 
 * unit sources
 xu4_0 u4 VBD VDD VDD trim_dac_unit
@@ -74,6 +83,7 @@ xu1_0 u1 VBD VDD VDD trim_dac_unit
 xu1_1 u1 VBD VDD VDD trim_dac_unit
 xu0_0 u0 VBD VDD VDD trim_dac_unit
 xuf_0 uf VBD VDD VDD trim_dac_unit
+xuh_0 uh VBD VDD VDD trim_dac_unit
 .ends trim_dac
 
 .subckt trim_dac_unit D VBD VDD VB

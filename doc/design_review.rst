@@ -203,6 +203,62 @@ start-up device that stays off in operation (0.1 nA or less).
        change.
      - README.
 
+Review of the search's half step
+--------------------------------
+
+A SAR search that keeps a bit whenever DOUT reads zero ends on the last code
+that reads zero, so the offset left after trim lies between zero and one step
+on one side (signed mean +0.22 uA at tt in the CI run of commit 551212a). The
+trim DAC therefore gets one more unit source, steered to SNB while SAE is high
+and CAL_DONE is low, and parked on VSS otherwise. During the search every code
+reads half a step lower, so the search ends on the code whose offset after
+trim lies within half a step of zero. After calibration the unit takes no
+part in a read. This changed the DAC's ports (CAL_DONE is an input of
+trim_dac and of the column), so it was reviewed before it was built. No loop
+was added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The half step could point the wrong way, which would double the
+       one-sided residual instead of centring it. A unit on SNB reads as a
+       negative test current, and the search ends on a code that reads zero,
+       so the unit must be on SNB during the search and nowhere after it.
+     - serious
+     - The search unit is on SNB. The dac_codes bench prints its shift of the
+       zero code while CAL_DONE is low (-0.50 steps at tt without mismatch).
+     - ``dac_codes.search_shift_lsb``; the printed row
+       ``residual_signed_mean`` at tt and ss_hot.
+   * - H2
+     - A CAL_DONE edge inside an SAE pulse would switch the unit during a
+       comparison.
+     - low
+     - CAL_DONE changes at a rising CLK edge, 1.5 ns before SAE rises, and the
+       unit's enable is the NOR of the inverted SAE and CAL_DONE, so the unit
+       follows SAE within a cycle and CAL_DONE only between cycles.
+     - column and calibration at every corner.
+   * - H3
+     - A bench that sets TRIM itself, with CAL_DONE low, would read with the
+       search's half step.
+     - low
+     - The benches' TRIM selector raises the column's CAL_DONE whenever the
+       bench's own code is selected, and benches with no calibration logic
+       drive it high.
+     - the calibration sweep and the dac_threshold bench, whose step and ends
+       are those of the DAC after calibration.
+   * - H4
+     - The search unit adds 0.3 uA to the supply during calibration only.
+     - low
+     - None.
+     - supply at tt.
+
 Review of the benches
 ---------------------
 

@@ -45,6 +45,23 @@ DAC range lost at the slow corners
     source, whose unit current stays within 0.248 to 0.278 uA at the five
     corners (operating-point runs of the reference alone).
 
+DAC step short at the data lines
+    The DAC's step at the sense nodes was 0.51 uA at tt, but the test current
+    at the data lines that moves DOUT's flip by one code was 0.41 uA (the
+    dac_threshold bench at tt). The clamps' output conductance at the sense
+    nodes takes part of the DAC's current there, while a data-line current
+    reaches the sink almost whole. The reference resistor of the DAC was cut
+    from 560 to 480 squares, so that the step at the sense nodes is 0.59 uA
+    and the step at the data lines 0.49 uA at tt. 456 squares gave 0.52 uA.
+
+Residual after trim on one side of zero
+    The search keeps a bit whenever DOUT reads zero, so it ends on the last
+    code that reads zero and leaves an offset between zero and one step
+    (signed mean +0.22 uA at tt, CI run of commit 551212a). One more DAC unit
+    now sits on SNB during the search only, so the search ends on the code
+    nearest balance. Ten tt samples of the offset bench then gave a residual
+    from -0.28 to +0.28 uA.
+
 StrongARM latch
 ---------------
 

@@ -5,6 +5,8 @@ import numpy as np
 
 from . import stimulus
 from .bits import bit_errors, logic_level
+from .dac import search_shift_lsb, transfer
+from .trim import CODES, ZERO_CODE
 from .waveform import average, crossing, crossings, difference_at, value_at, worst
 from .errors import MeasureError
 from .wrdata import read_wrdata
@@ -259,9 +261,35 @@ def startup_figures(folder, vdd):
     return {"settle_us": settle, **figures}, notes
 
 
+def dac_codes_figures(folder, vdd):
+    """Transfer of the trim DAC after calibration, and its shift while CAL_DONE is low."""
+    names = ("i(vsn)", "i(vsnb)")
+    found = {}
+    for run in ("codes", "search"):
+        waves = read_wrdata(folder / f"dac_{run}.txt", required=names, scale="v-sweep")
+        codes = np.rint(waves.time)
+        if not np.array_equal(codes, np.arange(CODES)) or np.max(np.abs(waves.time - codes)) > 1e-6:
+            raise MeasureError(f"{waves.path} does not hold codes 0 to {CODES - 1} in order")
+        found[run] = transfer(waves["i(vsn)"], waves["i(vsnb)"])
+    codes, search = found["codes"], found["search"]
+    notes = [] if codes.monotonic else ["the transfer is not monotonic"]
+    shifts = np.asarray(search.currents_ua) - np.asarray(codes.currents_ua)
+    figures = {
+        "step_ua": codes.step_ua,
+        "low_ua": codes.low_ua,
+        "high_ua": codes.high_ua,
+        "dnl_lsb": codes.dnl_lsb,
+        "inl_lsb": codes.inl_lsb,
+        "search_shift_lsb": search_shift_lsb(codes, search.currents_ua[ZERO_CODE]),
+        "search_shift_spread_lsb": float(np.ptp(shifts)) / codes.step_ua,
+    }
+    return figures, notes
+
+
 POST = {
     "column": column_figures,
     "access": access_figures,
     "supply": supply_figures,
     "startup": startup_figures,
+    "dac_codes": dac_codes_figures,
 }

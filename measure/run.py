@@ -94,5 +94,5 @@ def column_deck(title, header, netlist, stimulus_file, logic):
               "",
               "vdd vdd 0 {vdd}",
               "vddb vddb 0 {vdd}",
-              f"xdut vdd 0 {word_lines} pre_b eq_b sel0 sel1 we din sae trim4 trim3 trim2 trim1 trim0 dout read_column"]
+              f"xdut vdd 0 {word_lines} pre_b eq_b sel0 sel1 we din sae trim4 trim3 trim2 trim1 trim0 column_cal_done dout read_column"]
     return lines

@@ -46,11 +46,12 @@ def _number(text):
     return value if math.isfinite(value) else None
 
 
-def read_wrdata(path, required=()):
+def read_wrdata(path, required=(), scale="time"):
     """Read a table written by ngspice's wrdata with wr_singlescale and wr_vecnames set.
 
-    The first line names the vectors and the first column must be time. Every
-    row must hold one finite number per name, the time column must rise
+    The first line names the vectors and the first column must be the scale
+    (time, or v-sweep for a DC sweep). Every row must hold one finite number
+    per name, the scale column must rise
     strictly, and the file must end with a newline, because ngspice ends every
     row with one and a run killed mid-write does not. Names in ``required`` are
     looked up at once, so a bench that saved the wrong nodes fails here.
@@ -75,8 +76,8 @@ def read_wrdata(path, required=()):
     if not names or all(_number(field) is not None for field in names):
         raise MeasureError(
             f"{path}: line 1 holds no vector names (was wr_vecnames set?)")
-    if names[0].lower() != "time":
-        raise MeasureError(f"{path}: first column is {names[0]!r}, not time")
+    if names[0].lower() != scale:
+        raise MeasureError(f"{path}: first column is {names[0]!r}, not {scale}")
     if len(set(name.lower() for name in names)) != len(names):
         raise MeasureError(
             f"{path}: repeated vector names in the header (was wr_singlescale set?)")
@@ -104,7 +105,7 @@ def read_wrdata(path, required=()):
     steps = np.diff(time)
     if np.any(steps <= 0):
         row = int(np.argmax(steps <= 0)) + 3
-        raise MeasureError(f"{path}: time does not increase at line {row}")
+        raise MeasureError(f"{path}: {scale} does not increase at line {row}")
 
     columns = {name: table[:, index] for index, name in enumerate(names)}
     waveforms = Waveforms(path, names, time, columns)

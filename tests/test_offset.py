@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from benches import offset
+from measure import search_run
 from measure import MeasureError, read_wrdata
 from measure.threshold import Decision, Window, measure_threshold, read_decisions
 
@@ -303,7 +304,7 @@ def expand(text):
 
 @pytest.fixture
 def decks(tmp_path, monkeypatch):
-    monkeypatch.setattr(offset, "standard_cells", lambda: "/nonexistent/sg13g2_stdcell.spice")
+    monkeypatch.setattr(search_run, "standard_cells", lambda: "/nonexistent/sg13g2_stdcell.spice")
     calibration_stimulus = tmp_path / "calibration.stimulus.spice"
     calibration_stimulus.write_text(offset.calibration_sequence().spice())
     plan = offset.plan(21)

@@ -11,5 +11,8 @@ xmux_trim2 trim2 fsm_trim2 code2 trim_sel vddb 0 sg13g2_mux2_1
 xmux_trim1 trim1 fsm_trim1 code1 trim_sel vddb 0 sg13g2_mux2_1
 xmux_trim0 trim0 fsm_trim0 code0 trim_sel vddb 0 sg13g2_mux2_1
 
+* the bench's own code is a code after calibration
+xor_cal_done column_cal_done cal_done trim_sel vddb 0 sg13g2_or2_1
+
 * calibration logic; DECISION is DOUT
 xcal clk rst_n dout fsm_trim4 fsm_trim3 fsm_trim2 fsm_trim1 fsm_trim0 cal_done vddb 0 cal_fsm_cosim vdd={vdd}
