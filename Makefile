@@ -6,9 +6,14 @@ BUILD := build
 VENV := $(BUILD)/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic netlist stimulus loads layout venv test column clean
+# drawn blocks, built one KLayout run at a time because the kit's PCells are built on load
+LAYOUTS := sense_frontend strongarm_latch trim_dac
+GDS := $(LAYOUTS:%=$(BUILD)/gds/%.gds)
+PORTS := $(LAYOUTS:%=$(BUILD)/gds/%.ports.json)
 
-all: logic netlist stimulus loads
+.PHONY: all logic netlist stimulus loads layout plots venv test column crossings clean
+
+all: logic layout netlist stimulus loads
 
 # d_cosim with simulation="ivlng" runs the vvp file through libvvp
 logic: $(BUILD)/logic/cal_fsm.vvp
@@ -19,8 +24,9 @@ $(BUILD)/logic/cal_fsm.vvp: logic/cal_fsm.sv
 
 netlist: circuits/read_column.spice
 
-# the netlist takes its wire estimates from the measurement package, which needs the venv
-circuits/read_column.spice: scripts/make_read_column.py measure/loads.py $(VENV)/.installed
+# the netlist takes its wire estimates from the measurement package, which needs the venv,
+# and from the drawn blocks' pins
+circuits/read_column.spice: scripts/make_read_column.py measure/loads.py $(PORTS) $(VENV)/.installed
 	$(VENV)/bin/python scripts/make_read_column.py
 
 # the stimulus generator imports the measurement package, so it needs the venv
@@ -29,16 +35,24 @@ stimulus: venv measure/stimulus.py scripts/make_stimulus.py
 
 loads: benches/include/loads.spice
 
-benches/include/loads.spice: scripts/make_loads.py measure/loads.py $(VENV)/.installed
+benches/include/loads.spice: scripts/make_loads.py measure/loads.py $(PORTS) $(VENV)/.installed
 	$(VENV)/bin/python scripts/make_loads.py
 
-# drawn blocks, one KLayout run at a time because the kit's PCells are built on load
-LAYOUTS := sense_frontend strongarm_latch trim_dac
-layout: $(LAYOUTS:%=$(BUILD)/gds/%.gds)
+layout: $(GDS) $(PORTS)
 
 $(BUILD)/gds/%.gds: scripts/layout/%.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
+$(BUILD)/gds/%.ports.json: $(BUILD)/gds/%.gds scripts/layout_ports.py
+	klayout -zz -r scripts/layout_ports.py -rd cell=$*
+
+# the layout plots in doc/layout are committed, so this runs by hand after a layout change
+plots: $(GDS)
+	@mkdir -p doc/layout
+	@for cell in $(LAYOUTS); do \
+	    KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/plot_layout.py -rd cell=$$cell || exit 1; \
+	done
 
 venv: $(VENV)/.installed
 
@@ -59,6 +73,10 @@ test: all venv
 # the whole column at typical: calibrate, write and read back all 32 cells
 column: all venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/read_column.toml column --corner tt
+
+# corners between and beyond the locked ones, recorded in doc/crossings.rst; CI does not run it
+crossings: all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run crossings/read_column.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -9,7 +9,7 @@ from measure.search_run import Phase, Sample, plan, thresholds  # noqa: E402
 from measure.trim import CODES, STEP_UA, ZERO_CODE  # noqa: E402
 
 RESOLUTION_UA = 0.01
-HALF_UA = 2.0
+HALF_UA = 3.0
 
 
 def phases():

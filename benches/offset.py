@@ -14,7 +14,9 @@ from measure.search_run import plan as search_plan  # noqa: E402
 
 LSB_UA = 0.5
 CODE_ZERO = 16
-RESOLUTION_UA = 1 / 16
+# an eighth of a microampere is a quarter of a trim step, fine enough for every
+# offset row, and each halving of it costs three comparisons a sample
+RESOLUTION_UA = 1 / 8
 
 # half-widths of the search windows
 RAW_HALF_UA = 2.0

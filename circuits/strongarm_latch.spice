@@ -8,12 +8,13 @@ xn2 out mid VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1  $ as xn1
 .subckt strongarm_latch SN SNB SAE DOUT VDD VSS
 
 * strobe delay
-* each pair adds about 0.28 ns at tt, so the strobe is moved by adding or removing pairs
+* each pair adds about 0.22 ns at tt and 0.44 ns at ss_hot, so the strobe is moved by adding
+* or removing pairs. Two pairs leave fs_cold 17 mV of sense-node difference at the strobe,
+* where a third took 0.44 ns of the access time at ss_hot for 3 mV more there.
 xdelay1 SAE    delay1 VDD VSS strongarm_latch_delay_pair
 xdelay2 delay1 delay2 VDD VSS strongarm_latch_delay_pair
-xdelay3 delay2 delay3 VDD VSS strongarm_latch_delay_pair
-xsharp1p sharp1   delay3 VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ restores a fast edge after the slow chain
-xsharp1n sharp1   delay3 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ as xsharp1p
+xsharp1p sharp1   delay2 VDD VDD sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ restores a fast edge after the slow chain
+xsharp1n sharp1   delay2 VSS VSS sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ as xsharp1p
 xsharp2p sharp2   sharp1 VDD VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ fan-out of about three
 xsharp2n sharp2   sharp1 VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1  $ as xsharp2p
 xstrobep strobe_b sharp2 VDD VDD sg13_lv_pmos w=2u    l=0.13u ng=1  $ drives the tail gate and five reset gates

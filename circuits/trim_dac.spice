@@ -5,11 +5,11 @@
 * a threshold-difference loop: the short diode's higher threshold, less the
 * long device's, stands across the resistor, so the unit current holds over
 * supply, process and temperature where a VDD - V_SG reference loses half
-xref_pd VBD VBD VDD VDD sg13_lv_pmos w=0.6u l=1.1u ng=4  $ four unit fingers, so the units mirror it exactly
-xref_pm VBN VBD VDD VDD sg13_lv_pmos w=0.6u l=1.1u ng=4  $ as xref_pd
+xref_pd VBD VBD VDD VDD sg13_lv_pmos w=1.8u l=3.3u ng=4  $ four unit fingers, so the units mirror it exactly
+xref_pm VBN VBD VDD VDD sg13_lv_pmos w=1.8u l=3.3u ng=4  $ as xref_pd
 xref_nd VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.13u  $ short channel for the high threshold, 4 um for 5 mV sigma
 xref_ns VBD VBN ref_s VSS sg13_lv_nmos w=8u l=2u  $ long channel for the low threshold
-xref_r ref_s VSS VSS rppd w=0.5u l=240u  $ 480 squares, about 1.2 uA
+xref_r ref_s VSS VSS rppd w=0.5u l=244u  $ 488 squares, about 1.2 uA
 xref_c VDD VBD cap_cmim w=10u l=10u  $ about 0.15 pF against the steering kicks on the unit gates
 
 * start-up
@@ -87,7 +87,7 @@ xuh_0 uh VBD VDD VDD trim_dac_unit
 .ends trim_dac
 
 .subckt trim_dac_unit D VBD VDD VB
-xp D VBD VDD VB sg13_lv_pmos w=0.15u l=1.1u  $ one finger of the reference device, 0.25 uA
+xp D VBD VDD VB sg13_lv_pmos w=0.45u l=3.3u  $ one finger of the reference device, 0.3 uA
 .ends trim_dac_unit
 
 * t = 1 steers to SN, tb = 1 to SNB, both to VSS while SAE is low

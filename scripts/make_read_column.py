@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.loads import (  # noqa: E402
-    CELL_PITCH_BITLINE, CELL_PITCH_WORDLINE, COLUMNS, DATA_LINE_LENGTH_UM, METAL1_PER_UM,
-    METAL2_PER_UM, ROWS, SENSE_NODE_LENGTH_UM, bitline_length_um, bitline_wire_ff,
-    data_line_wire_ff, sense_node_wire_ff, wordline_length_um, wordline_wire_ff)
+    CELL_PITCH_BITLINE, CELL_PITCH_WORDLINE, CHANNEL_UM, COLUMNS, METAL1_PER_UM, METAL2_PER_UM, ROWS,
+    bitline_length_um, bitline_wire_ff, block_ports, data_line_length_um, sense_node_length_um,
+    wordline_length_um, wordline_wire_ff)
 
 TRIM = [f"TRIM{bit}" for bit in range(4, -1, -1)]
 WORD_LINES = [f"WL{row}" for row in range(ROWS)]
@@ -28,8 +28,7 @@ def netlist():
     bitline_load = bitline_wire_ff()
     wordline_length = wordline_length_um()
     wordline_load = wordline_wire_ff()
-    data_line_load = data_line_wire_ff()
-    sense_node_load = sense_node_wire_ff()
+    blocks = block_ports()
 
     ports = ["VDD", "VSS", *WORD_LINES, "PRE_B", "EQ_B", "SEL0", "SEL1",
              "WE", "DIN", "SAE", *TRIM, "CAL_DONE", "DOUT"]
@@ -85,14 +84,19 @@ def netlist():
         lines.append(f"cw_wl{row} WL{row} VSS {femto(wordline_load)}")
 
     lines += [
-        f"* data lines run {DATA_LINE_LENGTH_UM:.0f} um of metal2 from the mux across the "
-        "amplifier",
-        f"cw_dl DL VSS {femto(data_line_load)}",
-        f"cw_dlb DLB VSS {femto(data_line_load)}",
-        f"* sense nodes run {SENSE_NODE_LENGTH_UM:.0f} um of metal2 across the latch inputs "
-        "and the DAC outputs",
-        f"cw_sn SN VSS {femto(sense_node_load)}",
-        f"cw_snb SNB VSS {femto(sense_node_load)}",
+        "* the wires between the drawn blocks run along a routing channel of "
+        f"{CHANNEL_UM:g} um and drop to each block's",
+        "* pin: the mux ends in the channel above the front end, and the DAC and the "
+        "latch sit side by side",
+        "* below it (measure/loads.py reads the pins from the drawn blocks' port labels)",
+    ]
+    for port in ("DL", "DLB"):
+        length = data_line_length_um(blocks, port)
+        lines.append(f"cw_{port.lower()} {port} VSS {femto(length * METAL2_PER_UM)}  $ {length:.1f} um of metal2")
+    for port in ("SN", "SNB"):
+        length = sense_node_length_um(blocks, port)
+        lines.append(f"cw_{port.lower()} {port} VSS {femto(length * METAL2_PER_UM)}  $ {length:.1f} um of metal2")
+    lines += [
         "",
         ".ends read_column",
         "",

@@ -13,7 +13,9 @@ from measure import MeasureError, read_wrdata
 from measure.threshold import Decision, Window, measure_threshold, read_decisions
 
 ROOT = Path(__file__).resolve().parent.parent
-RESOLUTION = offset.RESOLUTION_UA
+# the bracket measurement takes its resolution as an argument; these cases are
+# written for a search to 1/16 uA
+RESOLUTION = 1 / 16
 VDD = 1.2
 NS = 1e-9
 
@@ -147,13 +149,13 @@ def test_decisions_are_read_from_the_waveforms():
 
 # the search plan
 
-@pytest.mark.parametrize("code, raw_comparisons", [(16, 6), (9, 6), (0, 8), (31, 8)])
+@pytest.mark.parametrize("code, raw_comparisons", [(16, 5), (9, 5), (0, 7), (31, 7)])
 def test_plan(code, raw_comparisons):
     plan = offset.plan(code)
     counts = {}
     for slot in plan.slots:
         counts[slot.phase] = counts.get(slot.phase, 0) + 1
-    assert counts == {None: 1, "residual": 7, "idle_first_read": 4, "raw": raw_comparisons}
+    assert counts == {None: 1, "residual": 6, "idle_first_read": 3, "raw": raw_comparisons}
     assert plan.slots[0].phase is None and plan.slots[1].phase == "residual"
     assert len(plan.sequence.comparisons) == len(plan.slots)
     assert [item.cycle for item in plan.sequence.comparisons] == [slot.cycle for slot in plan.slots]
