@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each failure met while designing the column, with its cause and its fix. The
-runs named are schematic runs at the corner given.
+runs named are schematic runs at the corner given, unless they say extracted.
 
 Sense front end and trim DAC
 ----------------------------
@@ -54,6 +54,50 @@ DAC step short at the data lines
     from 560 to 480 squares, so that the step at the sense nodes is 0.59 uA
     and the step at the data lines 0.49 uA at tt. 456 squares gave 0.52 uA.
 
+DAC ends one-sided at the data lines
+    With the drawn blocks extracted, the 480-square DAC gave a step of
+    0.509 uA at tt but ends of -8.56 and +7.23 uA against code 16, so the low
+    end lay 0.06 uA beyond one step from -8.0 uA (dac_threshold at tt). The
+    transfer at the data lines bows by about 0.8 uA between its ends, because
+    the two branch currents differ by the DAC's current at the flip point. The
+    resistor is now 488 squares, which gives 0.500 uA and ends of -8.36 and
+    +7.15 uA.
+
+DAC step error of a whole step under mismatch
+    Units of 0.15 um by 1.1 um gave the drawn DAC a step error of up to
+    1.06 LSB over 30 mismatch samples at tt (dac_codes), and in ten offset
+    samples at tt the search ended up to three codes from balance, with
+    residuals to 1.47 uA, each at or next to the change of the top bit. The
+    units and the reference fingers are now 0.45 um by 3.3 um, nine times the
+    area at the same ratio, and the schematic's step error over the same 30
+    samples is at most 0.23 LSB.
+
+Drawn DAC unsettled the search in the column
+    With the drawn trim_dac extracted in every bench of the column (CI run of
+    commit 502e9d8), the residual offset reached 1.31 uA over the 64 tt
+    samples with a signed mean of +0.28 uA, the calibration code was one LSB
+    from the sweep's best at tt, and the flip-point step at ss_cold was
+    0.67 uA, where the DAC's own DC run showed a step error under 0.001 LSB.
+    The same column with the DAC's schematic gave a residual of at most
+    0.44 uA with a signed mean of +0.05 uA over 30 tt samples, and a step of
+    0.56 uA at ss_cold. The drawn DAC's unit drain lines run the whole unit
+    column, so their wiring (5.0 to 21.5 fF) is not in proportion to each
+    bit's weight, and they couple to VBD by up to 6.2 fF. Lumped line
+    capacitances alone on the schematic moved the step from code 15 to 16
+    from 0.31 to 0.66 uA, so they are a part of the cause and not yet the
+    whole of it. The column simulates the DAC's schematic until this is
+    mended, and the drawn DAC is judged in its own configuration.
+
+Reference current lost with the long NMOS in two fingers
+    Drawing the reference's long NMOS (8 um by 2 um) as two 4 um fingers passed
+    LVS, but the current at code 0 fell from 9.34 to 8.55 uA at tt in the
+    extracted DAC. It is drawn as one finger, as in the schematic.
+
+Buried layer notches beside narrow well taps
+    The kit's deck builds nBuLay under every n-well wider than about 3 um, and
+    a 1 um ntap1 in such a well cut a notch in it (NBL.a). The DAC's well taps
+    span their wells, 4 um wide.
+
 Residual after trim on one side of zero
     The search keeps a bit whenever DOUT reads zero, so it ends on the last
     code that reads zero and leaves an offset between zero and one step
@@ -64,6 +108,17 @@ Residual after trim on one side of zero
 
 StrongARM latch
 ---------------
+
+Access time over its limit once the latch was drawn
+    With three delay pairs in the strobe chain, the drawn latch took 2.75 ns
+    from SAE to DOUT at ss_hot for 30 mV of input (2.44 ns on the schematic),
+    and the column's access time with the drawn blocks was 2.73 ns there
+    against 2.5 ns. Every 0.1 fF of wiring on a stage of the long-channel
+    chain adds about 4% to its delay. The chain now has two pairs: the drawn
+    latch takes 2.23 ns, and the column's access time at ss_hot is 2.20 ns.
+    The sense-node difference at the strobe at fs_cold, where the strobe comes
+    first, fell from 20.3 to 17.4 mV (front-end bench, schematic).
+
 
 Latch hysteresis
     A +2 mV input read 0 right after a one (latch bench at tt). The SR latch's
@@ -115,6 +170,21 @@ Raw offset 2.5 times wider at tt than at ss_hot
     d4c60a4 (0.87 uA at ss_hot), over the 1.6 uA row. At 32 um it gives
     1.52 uA over the same 30 tt samples (signoff sim, commit 551212a), at
     the cost of access time (2.40 ns against 2.11 ns at ss_hot).
+
+Sense front end layout
+----------------------
+
+Sense-node difference unequal between the two reads
+    A first drawing gave 33.6 and 26.3 mV for reads from the two data lines
+    (front-end bench, extracted, tt), because DLB's track had a VDD shield
+    beside it and SN's ran next to VCLAMP. Each row now has its own tracks,
+    joined by mirrored Metal3 jumpers, with like neighbours on both sides of
+    each matched track, and the two reads differ by less than 0.6 mV.
+
+Junction area counted twice on dummies
+    Where a dummy shared diffusion with a signal net, Magic's extraction gave
+    the dummy that net's whole junction area a second time (7.9 um2 more on
+    cs). The clamp dummies are separate islands tied to VSS.
 
 Bitcell, mux and precharge
 --------------------------
