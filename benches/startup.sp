@@ -32,6 +32,9 @@ xfast vdd_fast vdd_fast bias_under_test
 xzero vdd_zero vdd_zero bias_under_test
 .ic v(xzero.xdac.vbd)={vdd} v(xzero.xdac.vbn)=0 v(xzero.xdac.start)=0
 
+* with the start-up device off, the fast ramp at ss_cold stopped on a time step
+* too small at 56 ns in a kit buffer at reltol 1e-3; 3e-4 runs through
+.option reltol=3e-4
 .tran 5n {slow+settle}
 .control
 run
