@@ -76,7 +76,7 @@ column: all venv
 
 # corners between and beyond the locked ones, recorded in doc/crossings.rst; CI does not run it
 crossings: all venv
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run crossings/read_column.toml
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run crossings/crossings.toml
 
 clean:
 	rm -rf $(BUILD)

@@ -194,8 +194,10 @@ start-up device that stays off in operation (0.1 nA or less).
        the four-finger PMOS diode. One sample's step of 0.45 uA leaves a range
        of -7.2 to +6.75 uA.
      - low
-     - Not fixed. The ``dac_step`` row runs without mismatch.
-     - stands in the pending list.
+     - Not fixed. The ``dac_step`` row runs without mismatch, and the spread
+       is printed.
+     - the printed row ``dac_gain_mismatch``, 3.8% at tt with the 488-square
+       reference and 1.5 um2 units (CI run of commit 33c539f).
    * - D4
      - The README still showed the DAC step before the change.
      - low
@@ -233,7 +235,8 @@ was added.
        so the unit must be on SNB during the search and nowhere after it.
      - serious
      - The search unit is on SNB. The dac_codes bench prints its shift of the
-       zero code while CAL_DONE is low (-0.50 steps at tt without mismatch).
+       zero code while CAL_DONE is low (-0.48 to -0.52 steps over 30 mismatch
+       samples at tt in the CI run of commit 502e9d8).
      - ``dac_codes.search_shift_lsb``; the printed row
        ``residual_signed_mean`` at tt and ss_hot.
    * - H2
@@ -362,24 +365,44 @@ name the run that made them.
        row at 1.64 uA (CI run of commit d4c60a4).
      - the project's own row ``raw_offset_sigma`` (1.6 uA over 30 samples at
        tt and ss_hot): 1.52 and 0.85 uA in the CI run of commit 551212a,
-       1.43 uA over the 64 tt samples.
+       1.43 uA over the 64 tt samples. With the two-pair strobe chain and the
+       drawn front end and latch extracted, 1.27 and 0.76 uA in the CI run of
+       commit 33c539f.
    * - M2
      - The DAC step and ends come from the flip points of two sweeps, not from
        currents.
      - medium
-     - Not done yet.
-     - stands in the pending list as ``dac_current_step``.
+     - The dac_threshold bench finds the data-line current that flips DOUT at
+       codes 0, 16 and 31 to 0.01 uA. It found a step of 0.41 uA at tt, where
+       the DAC delivers 0.51 uA at the sense nodes, and the DAC's reference
+       resistor went from 560 to 488 squares. The step at the data lines
+       depends on the DAC's own parasitics: 0.500 uA with the drawn DAC
+       extracted (ends -8.36 and +7.15 uA, CI run of commit 502e9d8) and
+       0.450 uA with its schematic (ends -7.43 and +6.52 uA, CI run of commit
+       33c539f).
+     - the project's own rows ``dac_current_step``, ``dac_low_end`` and
+       ``dac_high_end`` at tt, which stand in the pending list while the
+       column simulates the DAC's schematic; ``dac_step`` (0.4 to 0.6 uA at
+       every corner) stays.
    * - M3
      - No bench prints the DAC step under mismatch.
      - medium
-     - Not done yet.
-     - stands in the pending list as ``dac_gain_mismatch``.
+     - The dac_codes bench sweeps every code of the DAC alone by DC, also over
+       30 mismatch samples at tt. It found step errors of up to 1.06 LSB with
+       the drawn DAC's units of 0.15 um by 1.1 um, which are now 0.45 um by
+       3.3 um.
+     - the printed rows ``dac_gain_mismatch`` (3.8% sigma/mean of the step,
+       CI run of commit 33c539f), ``dac_low_end_mismatch`` (-10.2 to
+       -8.6 uA) and ``dac_high_end_mismatch`` (+8.1 to +9.5 uA).
    * - M4
      - The residual after trim is one-sided, because the SAR search always
        ends on one side of zero.
      - low
-     - Not done yet.
-     - stands in the pending list as ``residual_centring``.
+     - A search unit puts half a step on SNB while CAL_DONE is low (the review
+       of the search's half step, above).
+     - the printed row ``residual_signed_mean``: +0.05 uA at tt and -0.06 uA
+       at ss_hot, against +0.22 and +0.20 uA before, and a residual of at most
+       0.44 uA over the 64 tt samples (CI run of commit 33c539f).
    * - T1
      - CI took 52 to 68 minutes on 8 cores (397 core-minutes), so a 2-core
        machine would not finish within CI's 120 minutes.
@@ -392,4 +415,6 @@ name the run that made them.
      - README, run times. The CI run of commit 551212a took 19.1 minutes on
        8 cores and 140 CPU-minutes (f0897d5, with other work on the machine,
        24 minutes and 160), close to the budget before any extracted block is
-       in.
+       in. With the front end and the latch extracted, the CI run of commit
+       33c539f took 26.2 minutes and 177 CPU-minutes, over the budget, because
+       the extracted blocks hold about three times their schematics' devices.

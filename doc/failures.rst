@@ -80,13 +80,22 @@ Drawn DAC unsettled the search in the column
     0.67 uA, where the DAC's own DC run showed a step error under 0.001 LSB.
     The same column with the DAC's schematic gave a residual of at most
     0.44 uA with a signed mean of +0.05 uA over 30 tt samples, and a step of
-    0.56 uA at ss_cold. The drawn DAC's unit drain lines run the whole unit
-    column, so their wiring (5.0 to 21.5 fF) is not in proportion to each
-    bit's weight, and they couple to VBD by up to 6.2 fF. Lumped line
-    capacitances alone on the schematic moved the step from code 15 to 16
-    from 0.31 to 0.66 uA, so they are a part of the cause and not yet the
-    whole of it. The column simulates the DAC's schematic until this is
-    mended, and the drawn DAC is judged in its own configuration.
+    0.56 uA at ss_cold. Flip currents at codes 7, 8, 15 and 16 (tt) of
+    variants of the extracted netlist, each with one group of wiring
+    capacitors removed, gave the cause. The steering NANDs switch with SAE,
+    and their 1.2 V gate edges reach SN and SNB through the gate lines' wiring
+    (3.0 fF to the sense nodes, and more through the unit lines), which does
+    not grow with the bit's weight (about 0.10 fC for bit 0 against 0.40 fC for
+    bit 4). The strobe fires 0.3 to 0.7 ns after the gates settle, so that
+    charge is comparable with the DAC current that has flowed, and the step
+    from code 15 to 16 came out 2.36 LSB. The drain lines' capacitance adds a
+    smaller part. The coupling to VBD and between lines, and any dependence on
+    earlier codes, were ruled out. Steering the units from the code alone, with
+    no SAE gating and no park switch, kept every step error within 0.25 LSB on
+    the schematic and on the extracted netlist in those runs. That changes
+    the plan, which has SAE switch the DAC steering, so it waits for its own
+    review. Until then the column simulates the DAC's schematic, and the drawn
+    DAC is judged in its own configuration.
 
 Reference current lost with the long NMOS in two fingers
     Drawing the reference's long NMOS (8 um by 2 um) as two 4 um fingers passed

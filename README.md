@@ -37,78 +37,102 @@ and the DAC from its schematic (see Layout).
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone of commit 551212a, on
-2026-12-25 (`signoff run signoff/read_column.toml`, 19.1 minutes for the whole
-CI run on 8 cores). All figures are schematic, at the five corners of the
+Every figure below is from `.ci/run` on a fresh clone of commit 33c539f, on
+2026-12-26 (`signoff run signoff/read_column.toml`), at the five corners of the
 specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
-100 C), sf_cold (1.08 V, -20 C) and fs_cold (1.32 V, -20 C). The offset rows
-use fixed-seed mismatch samples at tt and ss_hot. Nothing is drawn or
-extracted yet, and there is no model yet. The run ended SIGNOFF OPEN: every
-item that failed stands in `signoff/pending`.
+100 C), sf_cold (1.08 V, -20 C) and fs_cold (1.32 V, -20 C). The sense front
+end and the latch are simulated from their extracted layouts in every bench,
+and the rest of the column (cells, precharge, write drivers, mux and the trim
+DAC) from its schematic with estimated wire loads; the View column says
+"extracted" where the drawn blocks take part. The offset rows use fixed-seed
+mismatch samples at tt and ss_hot. There is no model yet. That run failed on
+the three DAC rows at tt, which now stand in `signoff/pending`, and on the
+planted start-up fault, whose run stopped at ss_cold on a time step too small;
+the startup bench now runs at reltol 3e-4 (commit 1b2329f).
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| column: calibrate, write and read 32 cells, bit errors | 0 | 0 | every corner | schematic |
-| access time, WL 50% to DOUT 50% | 2.5 ns | 2.40 ns | ss_hot (1.50 ns at tt) | schematic |
-| access time at tt, stretch | 1.8 ns | 1.50 ns | tt | schematic |
-| weak cell, 3 sigma weak access and pull-down, bit errors | 0 | 0 | every corner | schematic |
-| bitline differential at the strobe | 200 mV | 101 mV | fs_cold | schematic |
-| calibration cycles | 20 | 6 | every corner | schematic |
-| calibration code against the exhaustive sweep | 1 LSB | 0 LSB | every corner | schematic |
-| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.53 uA | ss_hot (0.47 uA at tt) | schematic |
-| residual offset, 64 samples at tt, stretch | 1 uA | 0.47 uA | tt | schematic |
-| offset before trim, printed only | none | 3.7 uA | tt (2.1 uA at ss_hot) | schematic |
-| sigma of the offset before trim, 30 samples (the project's own row) | 1.6 uA | 1.52 uA | tt (0.85 uA at ss_hot) | schematic |
-| shift of the first comparison after 1 us idle, printed only | none | 0.09 uA | tt and ss_hot | schematic |
-| supply current, back-to-back reads at 100 MHz | 120 uA | 109.6 uA | tt | schematic |
-| trim DAC step (the project's own row) | 0.4 to 0.6 uA | 0.417 to 0.476 uA | 0.417 at tt | schematic |
-| bias start-up, settling after VDD | 1 us | 0.33 us | ss_cold | schematic |
+| column: calibrate, write and read 32 cells, bit errors | 0 | 0 | every corner | extracted |
+| access time, WL 50% to DOUT 50% | 2.5 ns | 2.21 ns | ss_hot (1.35 ns at tt) | extracted |
+| access time at tt, stretch | 1.8 ns | 1.35 ns | tt | extracted |
+| weak cell, 3 sigma weak access and pull-down, bit errors | 0 | 0 | every corner | extracted |
+| bitline differential at the strobe | 200 mV | 87 mV | fs_cold | extracted |
+| calibration cycles | 20 | 6 | every corner | extracted |
+| calibration code against the exhaustive sweep | 1 LSB | 0 LSB | every corner | extracted |
+| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.44 uA | tt (0.31 uA at ss_hot) | extracted |
+| residual offset, 64 samples at tt, stretch | 1 uA | 0.44 uA | tt | extracted |
+| offset before trim, printed only | none | 2.8 uA | tt | extracted |
+| sigma of the offset before trim, 30 samples (the project's own row) | 1.6 uA | 1.27 uA | tt (0.76 uA at ss_hot) | extracted |
+| signed mean of the residual, 30 samples, printed only | none | +0.05 uA | tt (-0.06 uA at ss_hot) | extracted |
+| shift of the first comparison after 1 us idle, printed only | none | -0.50 to +0.31 uA | tt and ss_hot | extracted |
+| supply current, back-to-back reads at 100 MHz | 120 uA | 116.4 uA | tt | extracted |
+| trim DAC step from the sweeps' flip points (own row) | 0.4 to 0.6 uA | 0.45 to 0.56 uA | 0.56 at ss_cold | extracted |
+| trim DAC step at the data lines, codes 0 and 31 (own row) | 0.48 to 0.52 uA | 0.450 uA, pending | tt | extracted |
+| trim DAC ends against code 16 at the data lines (own rows) | -8.0 and +7.5 uA within one step | -7.43 and +6.52 uA, pending | tt | extracted |
+| DAC step spread over mismatch at the sense nodes, printed only | none | 3.8% (sigma/mean) | tt | schematic |
+| bias start-up, settling after VDD | 1 us | 0.59 us (reltol 1e-3) | ss_cold | extracted |
 | model agreement | 15% | not built | | model |
 | calibration logic bench, reset test and flow | | not built | | |
 
-Over the 64 tt samples the signed offset before trim has a sigma of 1.43 uA
-(-3.7 to +3.2 uA) and the SAR codes run from 5 to 23. Over the 30 ss_hot
-samples the sigma is 0.84 uA. The residual after trim has a signed mean of
-+0.22 uA at tt and +0.20 uA at ss_hot, because the search always ends on one
-side of zero. The DAC step is found from the flip points of the calibration
-sweeps at +5 and -5 uA, so it is resolved to about 0.02 uA, and its end
-currents, extrapolated from the step, are -6.7 to +6.25 uA at tt and -7.0 to
-+6.5 uA at sf_cold. The step at tt read 0.455 uA before the latch and sink
-change (CI run of commit 52fa385); the DAC itself did not change, and the
-step in current at codes 0, 16 and 31 is not measured yet. The weak cell
-carries 80 to 85% of the nominal cell's read current (17.2 against 20.6 uA at
-tt, 9.0 against 11.0 uA at ss_hot). The planted fault `startup_device_off`
-missed the start-up row in the same run, as it must.
+The drawn blocks' own rows, each in its own configuration on the extracted
+block at every corner (`signoff run` of sense_frontend, strongarm_latch and
+trim_dac on the content of commit 502e9d8): the sense-node difference at the
+strobe is at least 16.8 mV (fs_cold, limit 15 mV), the latch resolves 30 mV
+within 2.23 ns (ss_hot, limit 2.4 ns), and the drawn DAC's largest step error
+is 0.0005 LSB (ss_cold, limit 0.5 LSB). The trim DAC's planted layout fault
+`interleave_slip` fails its LVS, as it must.
 
-The same run also printed these figures of the access bench (worst corner):
-load V_DS at the strobe 0.31 V (ss_hot), clamp V_SG 0.65 V (fs_cold), sense
-node 0.24 V (ss_hot), data-line settling 0.52 ns after WL (ss_cold),
-development after settling 0.36 ns (fs_cold), sense-node difference at the
-strobe 43 mV (ss_cold), VBP and VCLAMP deviation at the strobe 17.7 and
-17.2 mV (fs_cold), and SAE-to-WL skew 14 ps.
+At the crossing corners (`make crossings` on commit 1b2329f, doc/crossings.rst)
+every row holds except the calibration bench at ff_hot and fs_cold_high_r,
+where the DAC's range at the data lines does not reach the bench's test
+current, and the sweeps' DAC step at ss_hot_low_rc (0.63 uA). These stand in
+`signoff/pending`.
+
+Over the 64 tt samples the signed offset before trim has a sigma of 1.15 uA
+(-2.8 to +3.2 uA) and the SAR codes run from 8 to 23. The residual after trim
+is centred on zero by the search's half step (signed mean +0.05 uA at tt,
+against +0.22 uA before it, in the CI run of commit 551212a). The DAC's step at
+the data lines, from the test currents that flip DOUT at codes 0, 16 and 31, is
+0.450 uA at tt with the DAC's schematic, and was 0.500 uA with the ends at
+-8.36 and +7.15 uA when the drawn DAC was extracted in the column (CI run of
+commit 502e9d8). Over 30 mismatch samples the DAC's own ends at the sense
+nodes run from -10.2 to -8.6 uA and from +8.1 to +9.5 uA. The weak cell's
+threshold shift alone leaves 92 to 94% of the nominal read current, its width
+shift 93%. The same run printed these access figures at the worst corner:
+load V_DS at the strobe 0.30 V (ss_hot), clamp V_SG 0.65 V (fs_cold), sense
+node 0.23 V (ss_hot), data-line settling 0.53 ns after WL (ss_cold),
+development after settling 0.20 ns (fs_cold), sense-node difference at the
+strobe 35.6 mV (ss_cold), VBP and VCLAMP deviation 16.6 and 15.3 mV (fs_cold),
+and SAE-to-WL skew 16 ps.
 
 ### Bench run times
 
 Core-minutes of each bench in the same CI run, as the time from the first to
 the last file of each run folder (`scripts/run_times.py`), with every core of
-the machine busy. The plan's figures are estimates for one run.
+the machine busy and one diagnosis run of another job beside it. The plan's
+figures are estimates for one run.
 
 | Bench | Runs | Core-minutes | Plan, one run |
 |---|---|---|---|
-| column | 5 | 19.9 | 4 min |
-| access | 5 | 7.0 | 2 min |
-| weak_cell | 5 | 12.9 | 3 min |
-| calibration | 5 | 20.2 | 2 min |
-| offset | 94 | 72.4 | 0.7 min |
-| supply | 1 | 1.3 | 2 min |
-| startup | 5 | 3.7 | |
-| fault startup_device_off (startup) | 5 | 3.3 | |
+| column | 5 | 31.0 | 4 min |
+| access | 5 | 11.0 | 2 min |
+| weak_cell | 5 | 15.1 | 3 min |
+| calibration | 5 | 28.2 | 2 min |
+| offset | 94 | 95.7 | 0.7 min |
+| dac_threshold | 1 | 1.0 | |
+| dac_codes | 30 | 1.1 | |
+| supply | 1 | 1.4 | 2 min |
+| startup | 5 | 6.2 | |
 
-The whole CI run took 19.1 minutes on 8 cores and 140.2 CPU-minutes (the
-user time of the run, which includes the build and pytest). The column bench
-at tt, which `make column` runs after the build, took 3.9 minutes alone in a
-`signoff sim` run of commit 4219f35 (the same column sequence) on an
-otherwise idle machine.
+The whole CI run took 26.2 minutes on 8 cores and 177.2 CPU-minutes (the user
+time of the run, which includes the build and pytest), over the 25 minutes
+and 160 core-minutes that CI aims at with the drawn blocks extracted. The
+offset bench's runs took 54 s of CPU a sample (20 s for the calibration run,
+35 s for the search run). The extracted blocks hold more devices than their
+schematics (the front end 92 against 21, the latch 65 against 50), because
+every drawn finger is a device of its own in the extraction. The run stopped
+after the column's configuration, so the three block configurations did not
+run in it.
 
 ## Ports
 
@@ -266,7 +290,7 @@ fails when their operating points differ by more than 1 uV.
 The dac_threshold bench uses the offset bench's controller, and the DAC's own
 run (dac_codes) is also the drawn DAC's row bench. `make crossings` runs
 startup, calibration, access, weak_cell and the three block benches once at
-corners between and beyond the locked ones (crossings/read_column.toml);
+corners between and beyond the locked ones (crossings/crossings.toml);
 doc/crossings.rst records its results.
 
 The simulator runs at reltol 1e-3. The calibration decks run at 3e-4, because
@@ -291,7 +315,7 @@ On a fresh clone, with those tools installed:
     make test       # pytest, then signoff run on every configuration in signoff/
     make layout     # the three drawn blocks, into build/gds/
     make plots      # the layout plots in doc/layout/
-    make crossings  # the crossing corners, recorded in doc/crossings.rst
+    make crossings  # the crossing corners, recorded in doc/crossings.rst (about 8 minutes on 8 cores)
 
 `.ci/run` installs the system packages, builds from source and runs `make test`,
 which takes about 25 minutes on 8 cores.
