@@ -416,5 +416,5 @@ name the run that made them.
        8 cores and 140 CPU-minutes (f0897d5, with other work on the machine,
        24 minutes and 160), close to the budget before any extracted block is
        in. With the front end and the latch extracted, the CI run of commit
-       33c539f took 26.2 minutes and 177 CPU-minutes, over the budget, because
+       361577a took 30.8 minutes and 224 CPU-minutes, over the budget, because
        the extracted blocks hold about three times their schematics' devices.

@@ -282,6 +282,13 @@ Offset search stopped on a time step too small
     happens, which ran through with the thresholds of a run in trapezoidal
     integration, and says so in a note.
 
+Start-up fault stopped on a time step too small
+    With the front end and the latch extracted, the planted start-up fault's
+    run at ss_cold stopped on a time step too small 56 ns into the fast ramp,
+    in a kit buffer on the bench supply, so the fault gave no value and was
+    not caught (CI run of commit 33c539f). The startup bench runs at reltol
+    3e-4, where that run goes through and misses the row at 30 us.
+
 Access figures taken from the wrong edges
     The access post script took the first strobe after SAE rose with no
     bound, word line 15 for every row other than 0, and the first DOUT

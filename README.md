@@ -37,18 +37,19 @@ and the DAC from its schematic (see Layout).
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone of commit 33c539f, on
-2026-12-26 (`signoff run signoff/read_column.toml`), at the five corners of the
+Every figure below is from `.ci/run` on a fresh clone of commit 361577a, on
+2026-12-26 (`signoff run` on each configuration in signoff/), at the five corners of the
 specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
 100 C), sf_cold (1.08 V, -20 C) and fs_cold (1.32 V, -20 C). The sense front
 end and the latch are simulated from their extracted layouts in every bench,
 and the rest of the column (cells, precharge, write drivers, mux and the trim
 DAC) from its schematic with estimated wire loads; the View column says
 "extracted" where the drawn blocks take part. The offset rows use fixed-seed
-mismatch samples at tt and ss_hot. There is no model yet. That run failed on
-the three DAC rows at tt, which now stand in `signoff/pending`, and on the
-planted start-up fault, whose run stopped at ss_cold on a time step too small;
-the startup bench now runs at reltol 3e-4 (commit 1b2329f).
+mismatch samples at tt and ss_hot. There is no model yet. The column's run
+ended SIGNOFF OPEN, with every failing item in `signoff/pending`, and each
+drawn block's run SIGNOFF PASS. The CI run of commit 33c539f gave the same
+figures, apart from the start-up row, whose bench has since moved to reltol
+3e-4.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -70,17 +71,18 @@ the startup bench now runs at reltol 3e-4 (commit 1b2329f).
 | trim DAC step at the data lines, codes 0 and 31 (own row) | 0.48 to 0.52 uA | 0.450 uA, pending | tt | extracted |
 | trim DAC ends against code 16 at the data lines (own rows) | -8.0 and +7.5 uA within one step | -7.43 and +6.52 uA, pending | tt | extracted |
 | DAC step spread over mismatch at the sense nodes, printed only | none | 3.8% (sigma/mean) | tt | schematic |
-| bias start-up, settling after VDD | 1 us | 0.59 us (reltol 1e-3) | ss_cold | extracted |
+| bias start-up, settling after VDD | 1 us | 0.59 us | ss_cold | extracted |
 | model agreement | 15% | not built | | model |
 | calibration logic bench, reset test and flow | | not built | | |
 
 The drawn blocks' own rows, each in its own configuration on the extracted
-block at every corner (`signoff run` of sense_frontend, strongarm_latch and
-trim_dac on the content of commit 502e9d8): the sense-node difference at the
+block at every corner, in the same run: the sense-node difference at the
 strobe is at least 16.8 mV (fs_cold, limit 15 mV), the latch resolves 30 mV
 within 2.23 ns (ss_hot, limit 2.4 ns), and the drawn DAC's largest step error
-is 0.0005 LSB (ss_cold, limit 0.5 LSB). The trim DAC's planted layout fault
-`interleave_slip` fails its LVS, as it must.
+is 0.0005 LSB (ss_cold, limit 0.5 LSB). Their areas are 3157, 774 and
+2386 um2. The trim DAC's planted layout fault `interleave_slip` fails its LVS,
+and the start-up fault `startup_device_off` misses the start-up row, as they
+must.
 
 At the crossing corners (`make crossings` on commit 1b2329f, doc/crossings.rst)
 every row holds except the calibration bench at ff_hot and fs_cold_high_r,
@@ -109,30 +111,31 @@ and SAE-to-WL skew 16 ps.
 
 Core-minutes of each bench in the same CI run, as the time from the first to
 the last file of each run folder (`scripts/run_times.py`), with every core of
-the machine busy and one diagnosis run of another job beside it. The plan's
-figures are estimates for one run.
+the machine busy. The plan's figures are estimates for one run.
 
 | Bench | Runs | Core-minutes | Plan, one run |
 |---|---|---|---|
-| column | 5 | 31.0 | 4 min |
-| access | 5 | 11.0 | 2 min |
-| weak_cell | 5 | 15.1 | 3 min |
-| calibration | 5 | 28.2 | 2 min |
-| offset | 94 | 95.7 | 0.7 min |
-| dac_threshold | 1 | 1.0 | |
-| dac_codes | 30 | 1.1 | |
-| supply | 1 | 1.4 | 2 min |
-| startup | 5 | 6.2 | |
+| column | 5 | 36.6 | 4 min |
+| access | 5 | 12.4 | 2 min |
+| weak_cell | 5 | 18.8 | 3 min |
+| calibration | 5 | 31.4 | 2 min |
+| offset | 94 | 102.6 | 0.7 min |
+| dac_threshold | 1 | 1.2 | |
+| dac_codes | 30 | 1.3 | |
+| supply | 1 | 1.7 | 2 min |
+| startup | 5 | 6.9 | |
+| fault startup_device_off (startup) | 7 | 7.3 | |
+| sense_frontend, latch and dac_codes in the blocks' configurations | 15 | 3.4 | |
 
-The whole CI run took 26.2 minutes on 8 cores and 177.2 CPU-minutes (the user
-time of the run, which includes the build and pytest), over the 25 minutes
-and 160 core-minutes that CI aims at with the drawn blocks extracted. The
-offset bench's runs took 54 s of CPU a sample (20 s for the calibration run,
-35 s for the search run). The extracted blocks hold more devices than their
-schematics (the front end 92 against 21, the latch 65 against 50), because
-every drawn finger is a device of its own in the extraction. The run stopped
-after the column's configuration, so the three block configurations did not
-run in it.
+The whole CI run took 30.8 minutes on 8 cores and 224 CPU-minutes (the user
+time of the run, which includes the build, pytest, DRC, LVS and extraction),
+over the 25 minutes and 160 core-minutes that CI aims at with the drawn blocks
+extracted. The CI run of commit 33c539f, which stopped after the column's
+configuration, took 26.2 minutes and 177 CPU-minutes. The offset bench's runs
+took 54 s of CPU a sample there (20 s for the calibration run, 35 s for the
+search run). The extracted blocks hold more devices than their schematics
+(the front end 92 against 21, the latch 65 against 50), because every drawn
+finger is a device of its own in the extraction.
 
 ## Ports
 
@@ -318,7 +321,7 @@ On a fresh clone, with those tools installed:
     make crossings  # the crossing corners, recorded in doc/crossings.rst (about 8 minutes on 8 cores)
 
 `.ci/run` installs the system packages, builds from source and runs `make test`,
-which takes about 25 minutes on 8 cores.
+which takes about 31 minutes on 8 cores.
 
 ## Layout of the repository
 
