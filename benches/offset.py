@@ -6,10 +6,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, logic_level, value_at  # noqa: E402
 from measure import stimulus  # noqa: E402
 from measure.benches import trim_code  # noqa: E402
-from measure.search_run import (  # noqa: E402,F401
-    END_OF_RUN, OPERATING_POINT_NODES, SEARCH_MAX_STEP, SEARCH_OPTIONS, SEARCH_VECTORS, TEST_NODES,
-    Phase, Sample, _control, _gate, _pwl, _seconds, _time, bitline_total_ff, circuit, compare_operating_points,
-    controller, operating_point, search_deck, search_stimulus, thresholds)
+from measure.search_run import (  # noqa: E402
+    OPERATING_POINT_NODES, TEST_NODES, Phase, Sample, _control, _seconds, _time, circuit, compare_operating_points,
+    operating_point, thresholds)
 from measure.search_run import plan as search_plan  # noqa: E402
 
 LSB_UA = 0.5

@@ -43,8 +43,6 @@ def wordline_wire_ff():
     return 2 * wordline_length_um() * METAL1_PER_UM
 
 
-
-
 # floor plan of the drawn amplifier: the mux sits above the front end, and
 # the DAC and the latch sit side by side below it, the DAC on the left, with a
 # routing channel between blocks. A wire between blocks runs along the channel
@@ -117,9 +115,13 @@ def sense_node_length_um(blocks, port):
     return trunk + sum(abs(y - middle) for _, y in pins)
 
 
-def data_line_wire_ff(port, folder=PORTS_FOLDER):
-    return data_line_length_um(block_ports(folder), port) * METAL2_PER_UM
+def wire_lengths_um(folder=PORTS_FOLDER):
+    """{port: length} of each wire between the drawn blocks, from one read of their pins."""
+    blocks = block_ports(folder)
+    return {"DL": data_line_length_um(blocks, "DL"), "DLB": data_line_length_um(blocks, "DLB"),
+            "SN": sense_node_length_um(blocks, "SN"), "SNB": sense_node_length_um(blocks, "SNB")}
 
 
-def sense_node_wire_ff(port, folder=PORTS_FOLDER):
-    return sense_node_length_um(block_ports(folder), port) * METAL2_PER_UM
+def wire_loads_ff(folder=PORTS_FOLDER):
+    """{port: capacitance} of each wire between the drawn blocks, on metal2."""
+    return {port: length * METAL2_PER_UM for port, length in wire_lengths_um(folder).items()}

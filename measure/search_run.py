@@ -13,7 +13,7 @@ from pathlib import Path
 from . import stimulus
 from .benches import matching
 from .errors import MeasureError
-from .loads import bitline_total_ff, data_line_wire_ff, sense_node_wire_ff
+from .loads import bitline_total_ff, wire_loads_ff
 from .run import END_OF_RUN, ROOT, environment, ngspice, standard_cells
 from .threshold import Window, measure_threshold, read_decisions
 from .wrdata import read_wrdata
@@ -253,6 +253,7 @@ def circuit(header, netlist, stimulus_file, logic):
     else:
         raise MeasureError(f"no calibration logic {logic!r}")
     bitline = f"{bitline_total_ff():.6g}f"
+    wires = wire_loads_ff()
     return [f".include {header}",
             f".include {netlist}",
             f".include {standard_cells()}",
@@ -281,13 +282,13 @@ def circuit(header, netlist, stimulus_file, logic):
             f"cbl1 bl1 0 {bitline}",
             f"cblb1 blb1 0 {bitline}",
             "xmux bl0 blb0 bl1 blb1 dl dlb sel0 sel1 we vdd 0 column_mux",
-            f"cw_dl dl 0 {data_line_wire_ff('DL'):.6g}f",
-            f"cw_dlb dlb 0 {data_line_wire_ff('DLB'):.6g}f",
+            f"cw_dl dl 0 {wires['DL']:.6g}f",
+            f"cw_dlb dlb 0 {wires['DLB']:.6g}f",
             "xfe dl dlb sn snb sae pre_b eq_b vbp vdd 0 sense_frontend",
             "xdac sn snb sae trim4 trim3 trim2 trim1 trim0 column_cal_done vdd 0 trim_dac",
             "xsa sn snb sae dout vdd 0 strongarm_latch",
-            f"cw_sn sn 0 {sense_node_wire_ff('SN'):.6g}f",
-            f"cw_snb snb 0 {sense_node_wire_ff('SNB'):.6g}f",
+            f"cw_sn sn 0 {wires['SN']:.6g}f",
+            f"cw_snb snb 0 {wires['SNB']:.6g}f",
             ""]
 
 

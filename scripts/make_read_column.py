@@ -12,8 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.loads import (  # noqa: E402
     CELL_PITCH_BITLINE, CELL_PITCH_WORDLINE, CHANNEL_UM, COLUMNS, METAL1_PER_UM, METAL2_PER_UM, ROWS,
-    bitline_length_um, bitline_wire_ff, block_ports, data_line_length_um, sense_node_length_um,
-    wordline_length_um, wordline_wire_ff)
+    bitline_length_um, bitline_wire_ff, wire_lengths_um, wordline_length_um, wordline_wire_ff)
 
 TRIM = [f"TRIM{bit}" for bit in range(4, -1, -1)]
 WORD_LINES = [f"WL{row}" for row in range(ROWS)]
@@ -28,7 +27,6 @@ def netlist():
     bitline_load = bitline_wire_ff()
     wordline_length = wordline_length_um()
     wordline_load = wordline_wire_ff()
-    blocks = block_ports()
 
     ports = ["VDD", "VSS", *WORD_LINES, "PRE_B", "EQ_B", "SEL0", "SEL1",
              "WE", "DIN", "SAE", *TRIM, "CAL_DONE", "DOUT"]
@@ -90,11 +88,7 @@ def netlist():
         "latch sit side by side",
         "* below it (measure/loads.py reads the pins from the drawn blocks' port labels)",
     ]
-    for port in ("DL", "DLB"):
-        length = data_line_length_um(blocks, port)
-        lines.append(f"cw_{port.lower()} {port} VSS {femto(length * METAL2_PER_UM)}  $ {length:.1f} um of metal2")
-    for port in ("SN", "SNB"):
-        length = sense_node_length_um(blocks, port)
+    for port, length in wire_lengths_um().items():
         lines.append(f"cw_{port.lower()} {port} VSS {femto(length * METAL2_PER_UM)}  $ {length:.1f} um of metal2")
     lines += [
         "",

@@ -187,7 +187,7 @@ def comparator_deck(plan, threshold_ua, folder):
     holds DOUT after it; it reads one when the signed test current, drawn from
     DLB and sensed through the 0 V sources, is above the threshold.
     """
-    (folder / "search.stimulus.spice").write_text(offset.search_stimulus(plan.sequence))
+    (folder / "search.stimulus.spice").write_text(search_run.search_stimulus(plan.sequence))
     ps = offset.stimulus.CYCLE_PS
     strobe = [(slot.cycle * ps + 3_000, slot.cycle * ps + 4_000, 1.0) for slot in plan.slots]
     lines = [f"controller against a comparator at {threshold_ua:+g} uA",
@@ -195,14 +195,14 @@ def comparator_deck(plan, threshold_ua, folder):
              ".include search.stimulus.spice",
              "v_dl dl 0 0",
              "v_dlb dlb 0 0"]
-    lines += offset._pwl("v_strobe", "strobe", offset._gate(strobe))
+    lines += search_run._pwl("v_strobe", "strobe", search_run._gate(strobe))
     lines += ["c_dout dout 0 1p",
               "b_comparator 0 dout I = 0.1 * v(strobe) * ({vdd} * (0.5 + 0.5 * tanh(((i(v_dl) - i(v_dlb)) * 1e6 - "
               f"{threshold_ua}) / 0.002)) - v(dout))",
               "b_dout_leak 0 dout I = -1e-12 * v(dout)"]
-    lines += offset.controller(plan)
-    vectors = offset.SEARCH_VECTORS[:4]
-    lines += offset._control("search", vectors, f".tran 200p {{stimulus_stop}} 0 {offset.SEARCH_MAX_STEP}")
+    lines += search_run.controller(plan)
+    vectors = search_run.SEARCH_VECTORS[:4]
+    lines += search_run._control("search", vectors, f".tran 200p {{stimulus_stop}} 0 {search_run.SEARCH_MAX_STEP}")
     (folder / "search.sp").write_text("\n".join(lines))
     return vectors
 
@@ -215,9 +215,9 @@ def test_controller_finds_a_comparator_threshold(tmp_path, threshold_ua, code):
     vectors = comparator_deck(plan, threshold_ua, tmp_path)
     result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert offset.END_OF_RUN in result.stdout
+    assert search_run.END_OF_RUN in result.stdout
     waves = read_wrdata(tmp_path / "search.txt", required=vectors)
-    found = offset.thresholds(plan, waves, VDD)
+    found = search_run.thresholds(plan, waves, VDD)
 
     # the raw phase is centred on the code's estimate, so at code 0 only it reaches -9.3 uA
     phases = ["raw"] if code == 0 else ["residual", "idle_first_read", "raw"]
@@ -311,10 +311,10 @@ def decks(tmp_path, monkeypatch):
     calibration_stimulus.write_text(offset.calibration_sequence().spice())
     plan = offset.plan(21)
     search_stimulus = tmp_path / "search.stimulus.spice"
-    search_stimulus.write_text(offset.search_stimulus(plan.sequence))
+    search_stimulus.write_text(search_run.search_stimulus(plan.sequence))
     calibration = offset.calibration_deck(FAKE_HEADER, FAKE_NETLIST, calibration_stimulus,
                                           offset.calibration_end(offset.calibration_sequence()))
-    search = offset.search_deck(FAKE_HEADER, FAKE_NETLIST, search_stimulus, plan)
+    search = search_run.search_deck(FAKE_HEADER, FAKE_NETLIST, search_stimulus, plan)
     return calibration, search
 
 
@@ -350,29 +350,29 @@ def test_both_runs_read_the_run_files(decks):
     calibration, search = decks
     for text in (calibration, search):
         assert f".include {FAKE_HEADER}" in text and f".include {FAKE_NETLIST}" in text
-        assert offset.END_OF_RUN in text
+        assert search_run.END_OF_RUN in text
     assert "sim_args" in calibration and "sim_args" not in search
     # the search run's own truncation-error tolerance; the calibration run keeps the project's
-    assert f".option {offset.SEARCH_OPTIONS}" in search and ".option" not in calibration
+    assert f".option {search_run.SEARCH_OPTIONS}" in search and ".option" not in calibration
     # the bitline capacitors come from the wire-load module
-    assert f"cbl0 bl0 0 {offset.bitline_total_ff():.6g}f" in calibration
-    assert re.search(rf"(?m)^\.tran 200p \{{stimulus_stop\}} 0 {offset.SEARCH_MAX_STEP}$", search)
+    assert f"cbl0 bl0 0 {search_run.bitline_total_ff():.6g}f" in calibration
+    assert re.search(rf"(?m)^\.tran 200p \{{stimulus_stop\}} 0 {search_run.SEARCH_MAX_STEP}$", search)
 
 
 def test_operating_points_of_the_two_runs_must_agree():
     point = {name: 0.5 + 0.01 * index for index, name in enumerate(offset.OPERATING_POINT_NODES)}
-    assert offset.compare_operating_points(point, dict(point)) == 0.0
+    assert search_run.compare_operating_points(point, dict(point)) == 0.0
     close = {name: value + 0.5e-6 for name, value in point.items()}
-    assert offset.compare_operating_points(point, close) == pytest.approx(0.5e-6)
+    assert search_run.compare_operating_points(point, close) == pytest.approx(0.5e-6)
     moved = dict(point)
     moved["v(xdac.vbd)"] += 2e-6
     with pytest.raises(MeasureError, match="did not draw the same mismatch"):
-        offset.compare_operating_points(point, moved)
+        search_run.compare_operating_points(point, moved)
 
 
 def test_search_stimulus_holds_only_the_clock_and_reset():
     sequence = offset.plan(16).sequence
-    full, held = sequence.spice(), offset.search_stimulus(sequence)
+    full, held = sequence.spice(), search_run.search_stimulus(sequence)
     assert "V_clk src_clk 0 0\n" in held and "V_rst_n src_rst_n 0 0\n" in held
 
     def sources(text):
