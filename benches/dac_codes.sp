@@ -3,7 +3,6 @@ dac_codes: differential current of every trim code into sense nodes held at thei
 * the code is swept as a voltage and split into its bits by the bench
 .param vsense=0.2
 vdd vdd 0 {vdd}
-vsae sae 0 {vdd}
 vcal_done cal_done 0 {vdd}
 vcode code 0 0
 btrim4 trim4 0 v = {vdd} * floor((v(code) + 0.5) / 16)
@@ -14,7 +13,7 @@ btrim0 trim0 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2
 vsn sn 0 {vsense}
 vsnb snb 0 {vsense}
 
-xdut sn snb sae trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac
+xdut sn snb trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac
 
 .control
 set wr_singlescale

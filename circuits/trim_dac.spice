@@ -1,5 +1,5 @@
 * 5-bit offset-binary current trim across the sense nodes
-.subckt trim_dac SN SNB SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_DONE VDD VSS
+.subckt trim_dac SN SNB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_DONE VDD VSS
 
 * unit reference
 * a threshold-difference loop: the short diode's higher threshold, less the
@@ -9,8 +9,8 @@ xref_pd VBD VBD VDD VDD sg13_lv_pmos w=1.8u l=3.3u ng=4  $ four unit fingers, so
 xref_pm VBN VBD VDD VDD sg13_lv_pmos w=1.8u l=3.3u ng=4  $ as xref_pd
 xref_nd VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.13u  $ short channel for the high threshold, 4 um for 5 mV sigma
 xref_ns VBD VBN ref_s VSS sg13_lv_nmos w=8u l=2u  $ long channel for the low threshold
-xref_r ref_s VSS VSS rppd w=0.5u l=244u  $ 488 squares, about 1.2 uA
-xref_c VDD VBD cap_cmim w=10u l=10u  $ about 0.15 pF against the steering kicks on the unit gates
+xref_r ref_s VSS VSS rppd w=0.5u l=334u  $ 668 squares, about 0.9 uA
+xref_c VDD VBD cap_cmim w=10u l=10u  $ about 0.15 pF against the kick of a code change on the unit gates
 
 * start-up
 * the sense inverter switches near 0.16 V, well below every running VBN, so
@@ -19,17 +19,10 @@ xstart_p start VBN VDD VDD sg13_lv_pmos w=0.15u l=20u  $ weak pull-up
 xstart_n start VBN VSS VSS sg13_lv_nmos w=4u l=1u  $ long and wide, so it wins at any running VBN
 xstart VBD start VSS VSS sg13_lv_nmos w=0.15u l=1u  $ pulls VBD down out of the zero-current state
 
-* sense enable buffer
-xsae_n1 sae_b SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ small load on SAE
-xsae_p1 sae_b SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ twice the nmos for even edges
-xsae_n2 sae_on sae_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u  $ drives twelve nand gates and six VSS switches
-xsae_p2 sae_on sae_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u  $ as xsae_n2
-
-* search enable, SAE while CAL_DONE is low
-xsearch_p1 search_mid CAL_DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ series pair, twice the nmos
-xsearch_p2 sae_search sae_b search_mid VDD sg13_lv_pmos w=0.6u l=0.13u  $ as xsearch_p1
-xsearch_n1 sae_search CAL_DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ one nand and one switch of load
-xsearch_n2 sae_search sae_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xsearch_n1
+* search enable
+* the search unit follows CAL_DONE alone, which changes only between cycles
+xdone_n done_b CAL_DONE VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum load on CAL_DONE
+xdone_p done_b CAL_DONE VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ twice the nmos for even edges
 
 * code buffers
 xb4 t4 tb4 TRIM4 VDD VSS trim_dac_bit_buffer
@@ -39,16 +32,20 @@ xb1 t1 tb1 TRIM1 VDD VSS trim_dac_bit_buffer
 xb0 t0 tb0 TRIM0 VDD VSS trim_dac_bit_buffer
 
 * steering, one cell per bit and one for the fixed unit on SNB
+* the code alone steers the units, held through the whole cycle, so no gate
+* edge meets the sense nodes during a comparison and each unit's current has
+* settled in the sinks by the strobe
 * switch width follows the bit's current, so every unit drain sits at one voltage
-xs4 u4 SN SNB t4 tb4 sae_on VDD VSS trim_dac_steer width=4.8u
-xs3 u3 SN SNB t3 tb3 sae_on VDD VSS trim_dac_steer width=2.4u
-xs2 u2 SN SNB t2 tb2 sae_on VDD VSS trim_dac_steer width=1.2u
-xs1 u1 SN SNB t1 tb1 sae_on VDD VSS trim_dac_steer width=0.6u
-xs0 u0 SN SNB t0 tb0 sae_on VDD VSS trim_dac_steer width=0.3u
-xsf uf SN SNB VSS VDD sae_on VDD VSS trim_dac_steer width=0.3u
-* one more unit on SNB during the search only, half a step toward zero, so the
-* search ends on the code nearest balance instead of the last code that reads zero
-xsh uh SN SNB VSS VDD sae_search VDD VSS trim_dac_steer width=0.3u
+xs4 u4 SN SNB t4 tb4 VDD trim_dac_steer width=4.8u
+xs3 u3 SN SNB t3 tb3 VDD trim_dac_steer width=2.4u
+xs2 u2 SN SNB t2 tb2 VDD trim_dac_steer width=1.2u
+xs1 u1 SN SNB t1 tb1 VDD trim_dac_steer width=0.6u
+xs0 u0 SN SNB t0 tb0 VDD trim_dac_steer width=0.3u
+xsf uf SN SNB VSS VDD VDD trim_dac_steer width=0.3u
+* one more unit on SNB while CAL_DONE is low, half a step toward zero, so the
+* search ends on the code nearest balance instead of the last code that reads
+* zero; parked on VSS after calibration
+xsh uh SNB VSS done_b CAL_DONE VDD trim_dac_steer width=0.3u
 
 * unit sources
 xu4_0 u4 VBD VDD VDD trim_dac_unit
@@ -90,19 +87,10 @@ xuh_0 uh VBD VDD VDD trim_dac_unit
 xp D VBD VDD VB sg13_lv_pmos w=0.45u l=3.3u  $ one finger of the reference device, 0.3 uA
 .ends trim_dac_unit
 
-* t = 1 steers to SN, tb = 1 to SNB, both to VSS while SAE is low
-.subckt trim_dac_steer U SN SNB T TB SAE_ON VDD VSS width=0.3u
-xnand_p1 g_sn T VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ minimum gate, the switch gates are small
-xnand_p2 g_sn SAE_ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ as xnand_p1
-xnand_n1 g_sn T mid_sn VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xnand_p1
-xnand_n2 mid_sn SAE_ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xnand_p1
-xnandb_p1 g_snb TB VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ as xnand_p1
-xnandb_p2 g_snb SAE_ON VDD VDD sg13_lv_pmos w=0.3u l=0.13u  $ as xnand_p1
-xnandb_n1 g_snb TB mid_snb VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xnand_p1
-xnandb_n2 mid_snb SAE_ON VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xnand_p1
-xsw_sn SN g_sn U VDD sg13_lv_pmos w={width} l=0.13u  $ width set by the bit's current
-xsw_snb SNB g_snb U VDD sg13_lv_pmos w={width} l=0.13u  $ as xsw_sn
-xsw_vss VSS SAE_ON U VDD sg13_lv_pmos w={width} l=0.13u  $ parks the units while SAE is low
+* t = 1 steers the unit to A, tb = 1 to B; t and tb are complements
+.subckt trim_dac_steer U A B T TB VB width=0.3u
+xsw_a A TB U VB sg13_lv_pmos w={width} l=0.13u  $ width set by the bit's current, drop under 20 mV
+xsw_b B T U VB sg13_lv_pmos w={width} l=0.13u  $ as xsw_a
 .ends trim_dac_steer
 
 .subckt trim_dac_bit_buffer T TB IN VDD VSS

@@ -418,3 +418,62 @@ name the run that made them.
        in. With the front end and the latch extracted, the CI run of commit
        361577a took 30.8 minutes and 224 CPU-minutes, over the budget, because
        the extracted blocks hold about three times their schematics' devices.
+
+Review of steering from the code
+--------------------------------
+
+With the drawn trim_dac extracted in the column, the steering NANDs' gate
+edges at SAE reached the sense nodes through wiring that does not scale with
+the bit weight, and the search ended one LSB from the sweep's best (the DAC's
+failure in the design notes on failures). The units are therefore steered
+from the code alone, held through the whole cycle, with no SAE gating and no
+park switch. The search unit sits on SNB while CAL_DONE is low and on VSS
+after calibration. This drops SAE from the DAC's ports and changes the plan,
+which has SAE switch the DAC, so it was reviewed before it was built. No loop
+was added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The units' current now flows into the sinks for the whole cycle and
+       has settled by the strobe, so each code moves the flip point further.
+       With 488 squares in the reference the step at the data lines rose from
+       0.45 to 0.64 uA at tt (schematic).
+     - serious
+     - The reference resistor is 668 squares.
+     - ``dac_current_step``, ``dac_low_end`` and ``dac_high_end`` at tt,
+       ``dac_step`` at every corner.
+   * - S2
+     - A code change now moves the sense nodes between strobes. The SAR
+       changes TRIM at the rising CLK edge, 1.5 ns before SAE, and a sense
+       node still settling at the strobe would make each decision depend on
+       the code before.
+     - medium
+     - None.
+     - ``calibration_code`` and ``calibration_cycles`` at every corner, and
+       the column's reads after calibration.
+   * - S3
+     - Between reads the sense nodes rest slightly above VSS, each carrying
+       its share of the DAC's current into its sink.
+     - low
+     - None. The latch sees the same rest level on both inputs.
+     - the offset rows at tt and ss_hot.
+   * - S4
+     - The search unit is now on SNB for the whole search, not only while SAE
+       is high.
+     - low
+     - None. Its shift of the zero code is unchanged.
+     - ``dac_codes.search_shift_lsb``.
+   * - S5
+     - Unequal wires on SN and SNB add to the amplifier's offset, and the
+       pin positions of the drawn blocks gave 55.4 and 52.7 um.
+     - low
+     - Each pair of wires between blocks is routed to the longer length.
+     - pytest case of the wire lengths.

@@ -92,10 +92,18 @@ Drawn DAC unsettled the search in the column
     smaller part. The coupling to VBD and between lines, and any dependence on
     earlier codes, were ruled out. Steering the units from the code alone, with
     no SAE gating and no park switch, kept every step error within 0.25 LSB on
-    the schematic and on the extracted netlist in those runs. That changes
-    the plan, which has SAE switch the DAC steering, so it waits for its own
-    review. Until then the column simulates the DAC's schematic, and the drawn
-    DAC is judged in its own configuration.
+    the schematic and on the extracted netlist in those runs. The units are
+    now steered from the code alone (the review of steering from the code in
+    the design review), and the column simulates the drawn DAC extracted.
+
+Step at the data lines too large once the code steered the DAC
+    With the steering held through the cycle, the units' current has settled
+    in the sinks by the strobe, and the dac_threshold bench at tt gave a step
+    of 0.640 uA with the reference at 488 squares (schematic). At 624 squares
+    it gave 0.491 uA on the schematic and 0.536 uA with the drawn DAC
+    extracted, whose wiring adds to the current at the strobe. The reference
+    is 668 squares, which gives 0.503 uA extracted, with ends of -8.13 and
+    +7.45 uA.
 
 Reference current lost with the long NMOS in two fingers
     Drawing the reference's long NMOS (8 um by 2 um) as two 4 um fingers passed

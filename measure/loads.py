@@ -118,8 +118,16 @@ def sense_node_length_um(blocks, port):
 def wire_lengths_um(folder=PORTS_FOLDER):
     """{port: length} of each wire between the drawn blocks, from one read of their pins."""
     blocks = block_ports(folder)
-    return {"DL": data_line_length_um(blocks, "DL"), "DLB": data_line_length_um(blocks, "DLB"),
-            "SN": sense_node_length_um(blocks, "SN"), "SNB": sense_node_length_um(blocks, "SNB")}
+    found = {"DL": data_line_length_um(blocks, "DL"), "DLB": data_line_length_um(blocks, "DLB"),
+             "SN": sense_node_length_um(blocks, "SN"), "SNB": sense_node_length_um(blocks, "SNB")}
+
+    # the shorter wire of a pair takes a jog to the longer one's length, because
+    # unequal wires on SN and SNB would add to the amplifier's offset
+    lengths = {}
+    for pair in (("DL", "DLB"), ("SN", "SNB")):
+        longer = max(found[port] for port in pair)
+        lengths.update((port, longer) for port in pair)
+    return lengths
 
 
 def wire_loads_ff(folder=PORTS_FOLDER):

@@ -34,14 +34,11 @@ OPERATING_POINT_TOLERANCE_V = 1e-6
 SEARCH_MAX_STEP = "10n"
 
 # The search run's own truncation-error tolerance (ngspice's default is 7).
-# At the project's reltol 1e-3 and the default, the search run put the residual
-# 0.8 to 0.9 uA and the first read after idle up to 0.6 uA from a run at
-# reltol 1e-4, because the charge that SAE's fall leaves on the floating nodes
-# of the DAC's steering switches came out 30 mV off; the calibration run,
-# whose XSPICE events cut its steps, was off by 8 mV. With trtol=2, the
-# residual and the idle threshold of three tt samples equal those at reltol
-# 1e-4, and the raw offset is within 1/16 uA of it. It leaves the operating
-# point, and so the check of the mismatch draw, as it is.
+# At the default, two tt samples put the residual at +2.6 and -2.9 uA, where
+# trtol=2 put it within 0.1 uA of zero. With trtol=2 at the project's reltol
+# 1e-3, the raw offset and the residual of two tt samples were within 1/4 uA
+# of a run at reltol 1e-4, which took twice the CPU time. It leaves the
+# operating point, and so the check of the mismatch draw, as it is.
 SEARCH_OPTIONS = "trtol=2"
 
 # A search run that stops on a time step too small runs once more at a
@@ -285,7 +282,7 @@ def circuit(header, netlist, stimulus_file, logic):
             f"cw_dl dl 0 {wires['DL']:.6g}f",
             f"cw_dlb dlb 0 {wires['DLB']:.6g}f",
             "xfe dl dlb sn snb sae pre_b eq_b vbp vdd 0 sense_frontend",
-            "xdac sn snb sae trim4 trim3 trim2 trim1 trim0 column_cal_done vdd 0 trim_dac",
+            "xdac sn snb trim4 trim3 trim2 trim1 trim0 column_cal_done vdd 0 trim_dac",
             "xsa sn snb sae dout vdd 0 strongarm_latch",
             f"cw_sn sn 0 {wires['SN']:.6g}f",
             f"cw_snb snb 0 {wires['SNB']:.6g}f",

@@ -50,7 +50,7 @@ def netlist():
         "* mux and sense path",
         "xmux BL0 BLB0 BL1 BLB1 DL DLB SEL0 SEL1 WE VDD VSS column_mux",
         "xfe DL DLB SN SNB SAE PRE_B EQ_B VBP VDD VSS sense_frontend",
-        "xdac SN SNB SAE " + " ".join(TRIM) + " CAL_DONE VDD VSS trim_dac",
+        "xdac SN SNB " + " ".join(TRIM) + " CAL_DONE VDD VSS trim_dac",
         "xsa SN SNB SAE DOUT VDD VSS strongarm_latch",
         "",
         "* estimated wire loads",

@@ -3,7 +3,7 @@ import json
 import pytest
 
 from measure import MeasureError
-from measure.loads import CHANNEL_UM, block_ports, data_line_length_um, sense_node_length_um
+from measure.loads import CHANNEL_UM, block_ports, data_line_length_um, sense_node_length_um, wire_lengths_um
 
 
 def write_block(folder, name, box, ports):
@@ -33,6 +33,13 @@ def test_sense_node_trunk_and_drops(blocks):
     assert sense_node_length_um(blocks, "SN") == pytest.approx((25 - 5) + half + half + (half + 2))
     # SNB: x from 15 (DAC) to 28 (front end); the latch's SNB at 29
     assert sense_node_length_um(blocks, "SNB") == pytest.approx((29 - 15) + half + half + (half + 2))
+
+
+def test_each_pair_takes_its_longer_length(tmp_path, blocks):
+    half = CHANNEL_UM / 2
+    lengths = wire_lengths_um(tmp_path)
+    assert lengths["DL"] == lengths["DLB"] == pytest.approx(half + 5)
+    assert lengths["SN"] == lengths["SNB"] == pytest.approx(20 + 3 * half + 2)
 
 
 def test_missing_port_or_file_fails(tmp_path, blocks):

@@ -175,13 +175,13 @@ def gate_slot(x, y, pad=None, vss=(), vdd=(), n_w=0.3, p_w=0.6):
 
 
 # steering tiles, one for each bit and for the fixed and search units:
-# switches beside the lines, then the gates
+# switches beside the lines, then the code buffer
 
 TILE_X = 10.2
-SWITCH_X = [1.4, 6.5, 11.6]
+SWITCH_X = [1.4, 6.5]
 BUS_OFFSET = 2.0
-LOGIC_X = 16.8
-TILE_RIGHT = LOGIC_X + 6 * SLOT + 1.3
+LOGIC_X = 11.7
+TILE_RIGHT = LOGIC_X + 2 * SLOT + 1.3
 TILES = [("u0", "TRIM0", 0.3), ("u1", "TRIM1", 0.6), ("u2", "TRIM2", 1.2), ("u3", "TRIM3", 2.4),
          ("u4", "TRIM4", 4.8), ("uf", None, 0.3), ("uh", None, 0.3)]
 
@@ -204,127 +204,74 @@ def switch(x, y, width, unit, out):
     return sw.diff(ng if ng % 2 == 0 else ng - 1)[1]
 
 
+def gate_route(net, x, y, switch_x, track):
+    # Metal2 from a contact at (x, track) over the switches to a switch gate
+    via(x, y + track, "Metal1", "Metal2")
+    wire(net, "Metal2", switch_x + 0.55, y + track - 0.1, x + 0.145, y + track + 0.1)
+    wire(net, "Metal2", switch_x + 0.55, y + PAD_Y, switch_x + 0.75, y + track + 0.1)
+    via(switch_x + 0.65, y + PAD_Y, "Metal1", "Metal2")
+
+
 def steer_tile(y, line, trim, width):
     sx = [TILE_X + s for s in SWITCH_X]
-    lx = [TILE_X + LOGIC_X + SLOT * i for i in range(6)]
-    rails(TILE_X, TILE_X + TILE_RIGHT, y, [TILE_X, lx[5] + 1.55])
+    lx = [TILE_X + LOGIC_X + SLOT * i for i in range(2)]
+    rails(TILE_X, TILE_X + TILE_RIGHT, y, [TILE_X, lx[1] + 1.55])
 
-    # switches to SN, SNB and VSS on one U bar
-    last_even = [switch(sx[j], y, width, line, out) for j, out in enumerate(["SN", "SNB", "VSS"])]
-    wire(line, "Metal1", sx[0] + 0.07, y + 1.45, last_even[2], y + 1.65)
+    # two switches on one U bar, the search unit's first one parks it on VSS
+    outs = ["VSS" if line == "uh" else "SN", "SNB"]
+    last_even = [switch(sx[j], y, width, line, out) for j, out in enumerate(outs)]
+    wire(line, "Metal1", sx[0] + 0.07, y + 1.45, last_even[1], y + 1.65)
     via(sx[0] + 0.15, y + 1.55, "Metal1", "Metal3")
     wire(line, "Metal3", line_x(line) - 0.145, y + 1.45, sx[0] + 0.15, y + 1.65)
     via(line_x(line), y + 1.55, "Metal2", "Metal3")
     line_ends[line].append(y + 1.55)
-    for j in range(3):
+    for j in range(2):
         via(sx[j] + BUS_OFFSET, y + 3.85, "Metal1", "Metal4")
-    via(sx[2] + BUS_OFFSET, y + 0.18, "Metal1", "Metal4")
-
-    # nand to SNB (tb, enable) and nand to SN (enable, t)
-    gate_slot(lx[0], y, "L", vdd=[0], p_w=0.3)
-    gate_slot(lx[1], y, "R", vss=[1], vdd=[1], p_w=0.3)
-    gate_slot(lx[2], y, "L", vss=[0], vdd=[0], p_w=0.3)
-    gate_slot(lx[3], y, "R", vdd=[1], p_w=0.3)
-    wire("mid_snb", "Metal1", lx[0] + 0.58, y + N_Y, lx[1] + 0.23, y + N_Y + 0.3)
-    wire("mid_sn", "Metal1", lx[2] + 0.58, y + N_Y, lx[3] + 0.23, y + N_Y + 0.3)
-    for net, a, b, n_side in (("g_snb", lx[0], lx[1], lx[0] + 0.07), ("g_sn", lx[2], lx[3], lx[3] + 0.58)):
-        wire(net, "Metal1", n_side, y + N_Y, n_side + 0.16, y + 1.6)
-        wire(net, "Metal1", min(n_side, a + 0.58), y + 1.4, max(n_side + 0.16, a + 0.74), y + 1.6)
-        wire(net, "Metal1", a + 0.58, y + 1.4, a + 0.74, y + P_Y)
-        wire(net, "Metal1", a + 0.58, y + P_Y, b + 0.23, y + P_Y + 0.3)
-
-    # nand outputs to the switch gates
-    via(lx[0] + 1.155, y + 2.8, "Metal1", "Metal2")
-    wire("g_snb", "Metal2", sx[1] + 0.55, y + 2.7, lx[0] + 1.255, y + 2.9)
-    wire("g_snb", "Metal2", sx[1] + 0.55, y + PAD_Y, sx[1] + 0.75, y + 2.9)
-    via(sx[1] + 0.65, y + PAD_Y, "Metal1", "Metal2")
-    via(lx[2] + 1.155, y + 2.8, "Metal1", "Metal2")
-    wire("g_sn", "Metal2", lx[2] + 1.055, y + 2.7, lx[2] + 1.255, y + 3.4)
-    wire("g_sn", "Metal2", sx[0] + 0.55, y + 3.2, lx[2] + 1.255, y + 3.4)
-    wire("g_sn", "Metal2", sx[0] + 0.55, y + PAD_Y, sx[0] + 0.75, y + 3.4)
-    via(sx[0] + 0.65, y + PAD_Y, "Metal1", "Metal2")
-
-    # enable to both nands and the VSS switch
-    enable = "sae_search" if line == "uh" else "sae_on"
-    enable_x = lx[2] - 0.345
-    via(enable_x, y + PAD_Y, "Metal1", "Metal4")
-    via(sx[2] + 0.65, y + PAD_Y, "Metal1", "Metal3")
-    wire(enable, "Metal3", sx[2] + 0.55, y + 2.0, enable_x, y + 2.2)
 
     if trim:
-        # code buffer, TRIM to tb to t
-        gate_slot(lx[4], y, "R", vss=[1], vdd=[1])
-        gate_slot(lx[5], y, "R", vss=[1], vdd=[1])
-        for net, x, pad_x in (("t", lx[4], lx[3] + 1.155), ("tb", lx[5], lx[4] + 1.155)):
-            wire(net, "Metal1", x + 0.07, y + N_Y, x + 0.23, y + P_Y + 0.6)
-            wire(net, "Metal1", pad_x, y + PAD_Y - 0.15, x + 0.23, y + PAD_Y + 0.15)
-        via(lx[5] + 0.15, y + 1.05, "Metal1", "Metal2")
-        wire("tb", "Metal2", lx[5] + 0.005, y + 0.5, lx[5] + 0.295, y + 1.05)
-        wire("tb", "Metal2", lx[0] - 0.445, y + 0.5, lx[5] + 0.295, y + 0.7)
-        wire("tb", "Metal2", lx[0] - 0.445, y + 0.5, lx[0] - 0.245, y + PAD_Y)
-        via(lx[0] - 0.345, y + PAD_Y, "Metal1", "Metal2")
-        label("Metal1", lx[5] + 1.155, y + PAD_Y, trim)
+        # code buffer, TRIM to tb to t; tb gates the switch to SN, t the one to SNB
+        gate_slot(lx[0], y, "R", vss=[1], vdd=[1])
+        gate_slot(lx[1], y, "R", vss=[1], vdd=[1])
+        for net, x in (("t", lx[0]), ("tb", lx[1])):
+            wire(net, "Metal1", x + 0.07, y + N_Y, x + 0.23, y + 3.4)
+        wire("tb", "Metal1", lx[0] + 1.155, y + PAD_Y - 0.15, lx[1] + 0.23, y + PAD_Y + 0.15)
+        gate_route("t", lx[0] + 0.15, y, sx[1], 2.8)
+        gate_route("tb", lx[1] + 0.15, y, sx[0], 3.3)
+        label("Metal1", lx[1] + 1.155, y + PAD_Y, trim)
+    elif line == "uf":
+        # fixed unit, always on SNB
+        gate_route("VDD", sx[0] + 0.65, y, sx[0], VDD_RAIL[0] + 0.2)
+        gate_route("VSS", sx[1] + 0.65, y, sx[1], 0.18)
     else:
-        # fixed code, T low and TB high
-        wire("VSS", "Metal1", lx[3] + 1.005, y, lx[3] + 1.305, y + PAD_Y + 0.15)
-        wire("VDD", "Metal1", lx[0] - 0.495, y + PAD_Y - 0.15, lx[0] - 0.195, y + VDD_RAIL[1])
-    return enable_x
+        # search unit, on SNB while CAL_DONE is low
+        gate_slot(lx[0], y, "R", vss=[1], vdd=[1])
+        wire("done_b", "Metal1", lx[0] + 0.07, y + N_Y, lx[0] + 0.23, y + 3.4)
+        wire("CAL_DONE", "Metal1", lx[0] + 1.005, y + PAD_Y, lx[0] + 1.305, y + 2.9)
+        gate_route("done_b", lx[0] + 0.15, y, sx[0], 3.3)
+        gate_route("CAL_DONE", lx[0] + 1.155, y, sx[1], 2.8)
+        via(sx[0] + BUS_OFFSET, y + 0.18, "Metal1", "Metal4")
+        wire("VSS", "Metal4", sx[0] + BUS_OFFSET - 0.2, y + 0.18, sx[0] + BUS_OFFSET + 0.2, y + 3.85)
+        label("Metal1", lx[0] + 1.155, y + PAD_Y, "CAL_DONE")
 
 
 tile_y = [TILE_H * (k + 1) for k in range(len(TILES))]
 for y, (line, trim, width) in zip(tile_y, TILES):
-    enable_x = steer_tile(y, line, trim, width)
+    steer_tile(y, line, trim, width)
+row_end = TILE_X + TILE_RIGHT
 
-
-# enable buffer and search enable, below the tiles
-
-c0, c1, c2 = (enable_x - 0.66 - SLOT * i for i in (2, 1, 0))
-c3 = c2 + 2.0
-right = TILE_X + TILE_RIGHT
-rails(TILE_X, right, 0, [TILE_X, right - 1.25])
-gate_slot(c0, 0, "L", vss=[0], vdd=[0])
-gate_slot(c1, 0, "R", vss=[1])
-gate_slot(c2, 0, "L", vss=[0], vdd=[0], n_w=0.6, p_w=1.2)
-gate_slot(c3, 0, "R", vss=[1], vdd=[1])
-wire("sae_search", "Metal1", c0 + 0.58, N_Y, c1 + 0.23, N_Y + 0.3)
-wire("sae_search", "Metal1", c1 + 0.07, N_Y, c1 + 0.23, 1.6)
-wire("sae_search", "Metal1", c1 + 0.07, 1.4, c1 + 0.74, 1.6)
-wire("sae_search", "Metal1", c1 + 0.58, 1.4, c1 + 0.74, P_Y)
-wire("search_mid", "Metal1", c0 + 0.58, P_Y, c1 + 0.23, P_Y + 0.6)
-wire("sae_on", "Metal1", c2 + 0.58, N_Y, c2 + 0.74, P_Y + 1.2)
-wire("sae_b", "Metal1", c3 + 0.07, N_Y, c3 + 0.23, P_Y + 0.6)
-via(c3 + 0.15, 1.05, "Metal1", "Metal2")
-wire("sae_b", "Metal2", c3 + 0.005, 0.5, c3 + 0.295, 1.05)
-wire("sae_b", "Metal2", c2 - 0.445, 0.5, c3 + 0.295, 0.7)
-wire("sae_b", "Metal2", c2 - 0.445, 0.5, c2 - 0.245, PAD_Y)
-via(c2 - 0.345, PAD_Y, "Metal1", "Metal2")
-search_x = c1 + 0.4
-via(search_x, 1.59, "Metal1", "Metal4")
-wire("sae_search", "Metal1", search_x - 0.145, 1.4, c1 + 0.74, 1.735)
-via(enable_x, 1.8, "Metal1", "Metal4")
-label("Metal1", c0 - 0.345, PAD_Y, "CAL_DONE")
-label("Metal1", c3 + 1.155, PAD_Y, "SAE")
-
-# enable buses; the search unit's tile is the top one, above the end of sae_on
-wire("sae_on", "Metal4", enable_x - 0.15, 1.8, enable_x + 0.15, tile_y[-2] + PAD_Y)
-wire("sae_search", "Metal4", search_x - 0.15, 1.59, search_x + 0.15, tile_y[-1] + PAD_Y + 0.15)
-wire("sae_search", "Metal4", search_x - 0.15, tile_y[-1] + PAD_Y - 0.15, enable_x, tile_y[-1] + PAD_Y + 0.15)
-
-# output and VSS buses over the switches
-for j, net in enumerate(["SN", "SNB", "VSS"]):
+# output buses over the switches; the search unit's tile is the top one, above the end of SN
+for j, net in enumerate(["SN", "SNB"]):
     x = TILE_X + SWITCH_X[j] + BUS_OFFSET
-    bottom = 0.18 if net == "VSS" else tile_y[0] + 3.85
-    wire(net, "Metal4", x - 0.2, bottom, x + 0.2, tile_y[-1] + 3.85)
-    if net != "VSS":
-        label("Metal4", x, tile_y[-1] + 3.85, net)
-via(TILE_X + SWITCH_X[2] + BUS_OFFSET, 0.18, "Metal1", "Metal4")
+    end = tile_y[-2 if net == "SN" else -1] + 3.85
+    wire(net, "Metal4", x - 0.2, tile_y[0] + 3.85, x + 0.2, end)
+    label("Metal4", x, end, net)
 
-# supply straps at the right end of the rows
-for net, x, rail_y in (("VDD", right - 1.0, 4.45), ("VSS", right - 0.3, 0.18)):
-    wire(net, "Metal2", x - 0.15, rail_y, x + 0.15, tile_y[-1] + rail_y)
-    for y in [0] + tile_y:
+# supply straps at the right end of the rows, VSS from the reference's rail
+for net, x, rail_y, bottom in (("VDD", row_end - 1.0, 4.45, TILE_H), ("VSS", row_end - 0.3, 0.18, 0)):
+    wire(net, "Metal2", x - 0.15, bottom + rail_y, x + 0.15, tile_y[-1] + rail_y)
+    for y in [bottom] + tile_y:
         via(x, y + rail_y, "Metal1", "Metal2")
-    label("Metal1", right - 2.0, rail_y, net)
+    label("Metal1", row_end - 2.0, bottom + rail_y, net)
 
 # array sources on a strap that joins the top row's VDD rail
 top_rail = tile_y[-1] + VDD_RAIL[0]
@@ -332,10 +279,10 @@ wire("VDD", "Metal1", VDD_BAR[0], top_rail, TILE_X, top_rail + 0.4)
 wire("VDD", "Metal1", VDD_BAR[0], tap_low, VDD_BAR[1], top_rail + 0.4)
 
 
-# reference resistor, eight 30.5 um segments in series
+# reference resistor, ten 33.4 um segments in series
 
-SEGMENTS = 8
-SEGMENT_L = 30.5
+SEGMENTS = 10
+SEGMENT_L = 33.4
 RES_Y = 11.25
 segment_x = [-3.0 - 1.4 * i for i in range(SEGMENTS)]
 for x in segment_x:
@@ -369,12 +316,17 @@ wire("VBN", "Metal1", diode.diff(1)[0], diode.y, diode.diff(1)[1], GATE_BAR)
 
 # sources to the VSS rail, reference source up to the resistor
 pcell("ptap1", {"w": "10u", "l": "0.36u"}, -12.7, 0)
-wire("VSS", "Metal1", -12.8, 0, TILE_X + 0.1, 0.36)
+wire("VSS", "Metal1", -12.8, 0, row_end, 0.36)
 for device in (start_n, diode):
     left, right = device.diff(0)
     wire("VSS", "Metal1", left, 0, right, device.y)
 wire("ref_s", "Metal1", source.diff(1)[0], source.top, source.diff(1)[1], pin_low + 0.15)
 wire("VSS", "Metal1", segment_x[-1] + 0.02, 0, segment_x[-1] + 0.18, pin_low + 0.15)
+
+# the last segment lies beyond the start node's wire, so its end crosses on Metal2
+for x in (segment_x[-1] + 0.1, -12.6):
+    via(x, 0.18, "Metal1", "Metal2")
+wire("VSS", "Metal2", segment_x[-1] + 0.1, 0.08, -12.6, 0.28)
 
 # VBN to the gate bar below the array, VBD to the reference drain
 VBN_Y = AN + 3.0
@@ -397,9 +349,9 @@ wire("VDD", "Metal1", -3.8, -3.5, TILE_X - 0.7, -3.2)
 wire("VDD", "Metal1", TILE_X - 1.0, -3.5, TILE_X - 0.7, pull_up.y + 0.28)
 wire("VDD", "Metal1", pull_up.diff(1)[0], pull_up.y + 0.02, TILE_X - 0.15, pull_up.y + 0.28)
 via(TILE_X - 0.3, -1.85, "Metal1", "Metal2")
-wire("VDD", "Metal2", TILE_X - 0.45, -1.85, TILE_X - 0.15, VDD_RAIL[0] + 0.2)
-via(TILE_X - 0.3, VDD_RAIL[0] + 0.2, "Metal1", "Metal2")
-wire("VDD", "Metal1", TILE_X - 0.5, VDD_RAIL[0], TILE_X + 0.1, VDD_RAIL[1])
+wire("VDD", "Metal2", TILE_X - 0.45, -1.85, TILE_X - 0.15, TILE_H + VDD_RAIL[0] + 0.2)
+via(TILE_X - 0.3, TILE_H + VDD_RAIL[0] + 0.2, "Metal1", "Metal2")
+wire("VDD", "Metal1", TILE_X - 0.5, TILE_H + VDD_RAIL[0], TILE_X + 0.1, TILE_H + VDD_RAIL[1])
 box("GatPoly", line_x("VBN") - 0.15, pull_up.y + 0.405, line_x("VBN") + 0.15, -1.0)
 poly_contact(line_x("VBN"), -1.15)
 via(line_x("VBN"), -1.15, "Metal1", "Metal2")
