@@ -477,3 +477,14 @@ was added.
      - low
      - Each pair of wires between blocks is routed to the longer length.
      - pytest case of the wire lengths.
+   * - S6
+     - The specification's supply row has the amplifier and DAC gated by the
+       sense enable. The DAC's units and reference now run in every phase of
+       the cycle. They did so before as well, when SAE parked the units on
+       VSS, so SAE never gated the DAC's supply current. What SAE gates is
+       the clamp branches, through which the read current reaches the sense
+       nodes, and the strobe.
+     - medium
+     - None. The DAC draws about 8.5 uA at tt with the 668-square reference,
+       less than the 10.3 uA of the 488-square one.
+     - supply at tt.

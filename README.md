@@ -147,7 +147,7 @@ finger is a device of its own in the extraction.
 | EQ_B | input | equalize of the selected pair and the data lines, active low |
 | SEL[1:0] | input | column select, one-hot, active high; an unselected pair stays precharged |
 | WE, DIN | input | write enable and write data |
-| SAE | input | sense enable; switches the clamp branches, and the DAC between the sense nodes and VSS |
+| SAE | input | sense enable; switches the clamp branches |
 | TRIM[4:0] | input | trim code, offset binary, 16 is zero |
 | CAL_DONE | input | from cal_fsm; while it is low the DAC adds half a step toward SNB, so that the search ends on the code nearest balance |
 | DOUT | output | read data, one when the cell holds one on its BL side; held until the next strobe |
@@ -204,8 +204,11 @@ difference at fs_cold, where the strobe comes first, but took 0.44 ns of the
 access time at ss_hot and left the drawn column at 2.73 ns there.
 
 The DAC has 31 code units, a fixed unit on SNB that makes code 16 the zero,
-and a search unit that is on SNB only while SAE is high and CAL_DONE is low.
-The search unit moves every code half a step toward zero during calibration,
+and a search unit that is on SNB while CAL_DONE is low and on VSS after it.
+The code alone steers the units, through one PMOS pair for each bit, and the
+steering holds through the whole cycle, so each unit's current has settled in
+the sinks by the strobe and no gate edge reaches the sense nodes during a
+comparison. The search unit moves every code half a step toward zero during calibration,
 so the search ends on the code nearest balance instead of the last code that
 reads zero, and the residual offset after trim is centred on zero. Each unit
 is a 0.45 um by 3.3 um PMOS (1.5 um2), because units of a ninth of that area
@@ -216,7 +219,7 @@ The units have a reference of their own, because a VDD - V_SG reference loses
 about half its current at 1.08 V and slow thresholds. It is a self-biased loop
 in which a short-channel NMOS diode (high threshold) and a long-channel NMOS
 (low threshold) share one gate, and the difference of their gate-source
-voltages stands across a 488-square rppd resistor in the long device's source.
+voltages stands across a 668-square rppd resistor in the long device's source.
 A PMOS mirror of four unit fingers closes the loop, and the units copy its gate
 line. A start-up device pulls the gate line down while the loop sits at zero
 current, and a skewed inverter turns it off once the diode conducts. The
@@ -298,9 +301,8 @@ doc/crossings.rst records its results.
 
 The simulator runs at reltol 1e-3. The calibration decks run at 3e-4, because
 decisions within a few tens of nA of balance came out of code order at 1e-3,
-and the offset search run at trtol 2, because at the default the charge left
-by SAE's fall on the DAC's steering nodes put its thresholds up to 0.9 uA from
-a run at reltol 1e-4.
+and the offset search run at trtol 2, because at the default its residual
+came out up to 3 uA from a run at trtol 2 and reltol 1e-4.
 
 ## Getting started
 
