@@ -118,11 +118,12 @@ Results
 
 Every row holds at every crossing except the DAC step from the calibration
 sweeps at ff_hot, 0.37 uA against 0.4 uA. The DAC alone gives 0.38 uA a code
-there (its own bench, outputs held at 0.2 V), against 0.43 to 0.49 uA at the
-locked corners, because the reference current of the threshold-difference
-loop falls at fast, hot and low supply. The case stands in signoff/pending
-with its figure. The run of commit 1b2329f, with the DAC's steering timed by
-SAE, gave no calibration value at ff_hot and fs_cold_high_r, where the DAC's
-range at the data lines did not reach the test current, and a step of
-0.63 uA at ss_hot_low_rc. Steering from the code alone mended those three
-cases.
+there (its own bench, outputs held at 0.2 V), against 0.41 to 0.46 uA at the
+locked corners in the CI run of commit c4fa34d, because the reference current
+of the threshold-difference loop falls at fast, hot and low supply. At the
+locked corners the sweeps' step is 7 to 19% larger than the DAC's own, and at
+ff_hot it is 3% smaller. The case stands in signoff/pending with its figure.
+The run of commit 1b2329f, with the DAC's steering timed by SAE, gave no
+calibration value at ff_hot and fs_cold_high_r, where the DAC's range at the
+data lines did not reach the test current, and a step of 0.63 uA at
+ss_hot_low_rc. Steering from the code alone mended those three cases.

@@ -197,7 +197,9 @@ start-up device that stays off in operation (0.1 nA or less).
      - Not fixed. The ``dac_step`` row runs without mismatch, and the spread
        is printed.
      - the printed row ``dac_gain_mismatch``, 3.8% at tt with the 488-square
-       reference and 1.5 um2 units (CI run of commit 33c539f).
+       reference and 1.5 um2 units (CI run of commit 33c539f), 3.5% with the
+       668-square reference and the drawn DAC extracted (CI run of commit
+       c4fa34d).
    * - D4
      - The README still showed the DAC step before the change.
      - low
@@ -367,7 +369,8 @@ name the run that made them.
        tt and ss_hot): 1.52 and 0.85 uA in the CI run of commit 551212a,
        1.43 uA over the 64 tt samples. With the two-pair strobe chain and the
        drawn front end and latch extracted, 1.27 and 0.76 uA in the CI run of
-       commit 33c539f.
+       commit 33c539f, and with the drawn DAC extracted as well, 1.20 and
+       0.79 uA in the CI run of commit c4fa34d.
    * - M2
      - The DAC step and ends come from the flip points of two sweeps, not from
        currents.
@@ -379,11 +382,12 @@ name the run that made them.
        depends on the DAC's own parasitics: 0.500 uA with the drawn DAC
        extracted (ends -8.36 and +7.15 uA, CI run of commit 502e9d8) and
        0.450 uA with its schematic (ends -7.43 and +6.52 uA, CI run of commit
-       33c539f).
+       33c539f). With the DAC steered from the code and a 668-square
+       reference, the extracted DAC gives 0.503 uA, with ends of -8.13 and
+       +7.45 uA (CI run of commit c4fa34d).
      - the project's own rows ``dac_current_step``, ``dac_low_end`` and
-       ``dac_high_end`` at tt, which stand in the pending list while the
-       column simulates the DAC's schematic; ``dac_step`` (0.4 to 0.6 uA at
-       every corner) stays.
+       ``dac_high_end`` at tt; ``dac_step`` (0.4 to 0.6 uA at every corner)
+       stays.
    * - M3
      - No bench prints the DAC step under mismatch.
      - medium
@@ -391,9 +395,9 @@ name the run that made them.
        30 mismatch samples at tt. It found step errors of up to 1.06 LSB with
        the drawn DAC's units of 0.15 um by 1.1 um, which are now 0.45 um by
        3.3 um.
-     - the printed rows ``dac_gain_mismatch`` (3.8% sigma/mean of the step,
-       CI run of commit 33c539f), ``dac_low_end_mismatch`` (-10.2 to
-       -8.6 uA) and ``dac_high_end_mismatch`` (+8.1 to +9.5 uA).
+     - the printed rows ``dac_gain_mismatch`` (3.5% sigma/mean of the step,
+       CI run of commit c4fa34d), ``dac_low_end_mismatch`` (-7.3 to
+       -6.3 uA) and ``dac_high_end_mismatch`` (+5.9 to +6.8 uA).
    * - M4
      - The residual after trim is one-sided, because the SAR search always
        ends on one side of zero.
@@ -402,7 +406,9 @@ name the run that made them.
        of the search's half step, above).
      - the printed row ``residual_signed_mean``: +0.05 uA at tt and -0.06 uA
        at ss_hot, against +0.22 and +0.20 uA before, and a residual of at most
-       0.44 uA over the 64 tt samples (CI run of commit 33c539f).
+       0.44 uA over the 64 tt samples (CI run of commit 33c539f). With the
+       DAC steered from the code and extracted, +0.02 and -0.02 uA, and at
+       most 0.31 uA (CI run of commit c4fa34d).
    * - T1
      - CI took 52 to 68 minutes on 8 cores (397 core-minutes), so a 2-core
        machine would not finish within CI's 120 minutes.
@@ -418,6 +424,10 @@ name the run that made them.
        in. With the front end and the latch extracted, the CI run of commit
        361577a took 30.8 minutes and 224 CPU-minutes, over the budget, because
        the extracted blocks hold about three times their schematics' devices.
+       With the DAC steered from the code and drawn, the CI run of commit
+       c4fa34d took 22.6 minutes and 155 CPU-minutes, with its benches'
+       spans adding up to 166 core-minutes, and ``make column`` took 4.6
+       minutes on a fresh clone of that commit.
 
 Review of steering from the code
 --------------------------------
@@ -448,8 +458,9 @@ was added.
        0.45 to 0.64 uA at tt (schematic).
      - serious
      - The reference resistor is 668 squares.
-     - ``dac_current_step``, ``dac_low_end`` and ``dac_high_end`` at tt,
-       ``dac_step`` at every corner.
+     - ``dac_current_step``, ``dac_low_end`` and ``dac_high_end`` at tt
+       (0.503 uA, -8.13 and +7.45 uA), ``dac_step`` at every corner (0.45 to
+       0.53 uA), in the CI run of commit c4fa34d.
    * - S2
      - A code change now moves the sense nodes between strobes. The SAR
        changes TRIM at the rising CLK edge, 1.5 ns before SAE, and a sense
@@ -457,8 +468,9 @@ was added.
        the code before.
      - medium
      - None.
-     - ``calibration_code`` and ``calibration_cycles`` at every corner, and
-       the column's reads after calibration.
+     - ``calibration_code`` and ``calibration_cycles`` at every corner (0 LSB
+       and 6 cycles in the CI run of commit c4fa34d), and the column's reads
+       after calibration.
    * - S3
      - Between reads the sense nodes rest slightly above VSS, each carrying
        its share of the DAC's current into its sink.
@@ -485,6 +497,7 @@ was added.
        the clamp branches, through which the read current reaches the sense
        nodes, and the strobe.
      - medium
-     - None. The DAC draws about 8.5 uA at tt with the 668-square reference,
-       less than the 10.3 uA of the 488-square one.
-     - supply at tt.
+     - None. With the 668-square reference the DAC draws less than the
+       10.3 uA that it drew with the 488-square one.
+     - supply at tt: 107.4 uA, against 116.4 uA before the change (CI runs of
+       commits c4fa34d and 361577a).

@@ -11,9 +11,8 @@ latch holds DOUT until the next strobe. A 5-bit offset-binary current DAC
 across the sense nodes (code 16 is zero, 0.5 uA a step referred to the data
 lines) cancels the amplifier's offset, and its code is found by a SAR search in
 the calibration logic (cal_fsm) once after power-up, with the word lines off.
-The sense front end, the trim DAC and the latch are drawn. Every bench of the
-column simulates the front end and the latch from their extracted netlists,
-and the DAC from its schematic (see Layout).
+The sense front end, the trim DAC and the latch are drawn, and every bench of
+the column simulates them from their extracted netlists (see Layout).
 
 ## Block diagram
 
@@ -37,19 +36,17 @@ and the DAC from its schematic (see Layout).
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone of commit 361577a, on
+Every figure below is from `.ci/run` on a fresh clone of commit c4fa34d, on
 2026-12-26 (`signoff run` on each configuration in signoff/), at the five corners of the
 specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
 100 C), sf_cold (1.08 V, -20 C) and fs_cold (1.32 V, -20 C). The sense front
-end and the latch are simulated from their extracted layouts in every bench,
-and the rest of the column (cells, precharge, write drivers, mux and the trim
-DAC) from its schematic with estimated wire loads; the View column says
+end, the trim DAC and the latch are simulated from their extracted layouts in
+every bench, and the rest of the column (cells, precharge, write drivers and
+mux) from its schematic with estimated wire loads; the View column says
 "extracted" where the drawn blocks take part. The offset rows use fixed-seed
 mismatch samples at tt and ss_hot. There is no model yet. The column's run
 ended SIGNOFF OPEN, with every failing item in `signoff/pending`, and each
-drawn block's run SIGNOFF PASS. The CI run of commit 33c539f gave the same
-figures, apart from the start-up row, whose bench has since moved to reltol
-3e-4.
+drawn block's run SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -57,55 +54,44 @@ figures, apart from the start-up row, whose bench has since moved to reltol
 | access time, WL 50% to DOUT 50% | 2.5 ns | 2.21 ns | ss_hot (1.35 ns at tt) | extracted |
 | access time at tt, stretch | 1.8 ns | 1.35 ns | tt | extracted |
 | weak cell, 3 sigma weak access and pull-down, bit errors | 0 | 0 | every corner | extracted |
-| bitline differential at the strobe | 200 mV | 87 mV | fs_cold | extracted |
+| bitline differential at the strobe | 200 mV | 88 mV | fs_cold | extracted |
 | calibration cycles | 20 | 6 | every corner | extracted |
 | calibration code against the exhaustive sweep | 1 LSB | 0 LSB | every corner | extracted |
-| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.44 uA | tt (0.31 uA at ss_hot) | extracted |
-| residual offset, 64 samples at tt, stretch | 1 uA | 0.44 uA | tt | extracted |
+| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.31 uA | tt and ss_hot | extracted |
+| residual offset, 64 samples at tt, stretch | 1 uA | 0.31 uA | tt | extracted |
 | offset before trim, printed only | none | 2.8 uA | tt | extracted |
-| sigma of the offset before trim, 30 samples (the project's own row) | 1.6 uA | 1.27 uA | tt (0.76 uA at ss_hot) | extracted |
-| signed mean of the residual, 30 samples, printed only | none | +0.05 uA | tt (-0.06 uA at ss_hot) | extracted |
-| shift of the first comparison after 1 us idle, printed only | none | -0.50 to +0.31 uA | tt and ss_hot | extracted |
-| supply current, back-to-back reads at 100 MHz | 120 uA | 116.4 uA | tt | extracted |
-| trim DAC step from the sweeps' flip points (own row) | 0.4 to 0.6 uA | 0.45 to 0.56 uA | 0.56 at ss_cold | extracted |
-| trim DAC step at the data lines, codes 0 and 31 (own row) | 0.48 to 0.52 uA | 0.450 uA, pending | tt | extracted |
-| trim DAC ends against code 16 at the data lines (own rows) | -8.0 and +7.5 uA within one step | -7.43 and +6.52 uA, pending | tt | extracted |
-| DAC step spread over mismatch at the sense nodes, printed only | none | 3.8% (sigma/mean) | tt | schematic |
-| bias start-up, settling after VDD | 1 us | 0.59 us | ss_cold | extracted |
+| sigma of the offset before trim, 30 samples (the project's own row) | 1.6 uA | 1.20 uA | tt (0.79 uA at ss_hot) | extracted |
+| signed mean of the residual, 30 samples, printed only | none | +0.02 uA | tt (-0.02 uA at ss_hot) | extracted |
+| shift of the first comparison after 1 us idle, printed only | none | -0.31 to +0.50 uA | tt and ss_hot | extracted |
+| supply current, back-to-back reads at 100 MHz | 120 uA | 107.4 uA | tt | extracted |
+| trim DAC step from the sweeps' flip points (own row) | 0.4 to 0.6 uA | 0.45 to 0.53 uA | 0.45 at ss_cold and sf_cold | extracted |
+| trim DAC step at the data lines, codes 0 and 31 (own row) | 0.48 to 0.52 uA | 0.503 uA | tt | extracted |
+| trim DAC ends against code 16 at the data lines (own rows) | -8.0 and +7.5 uA within one step | -8.13 and +7.45 uA | tt | extracted |
+| DAC step spread over mismatch at the sense nodes, printed only | none | 3.5% (sigma/mean) | tt | extracted |
+| bias start-up, settling after VDD | 1 us | 0.64 us | ss_cold | extracted |
 | model agreement | 15% | not built | | model |
 | calibration logic bench, reset test and flow | | not built | | |
 
 The drawn blocks' own rows, each in its own configuration on the extracted
 block at every corner, in the same run: the sense-node difference at the
-strobe is at least 16.8 mV (fs_cold, limit 15 mV), the latch resolves 30 mV
+strobe is at least 17.0 mV (fs_cold, limit 15 mV), the latch resolves 30 mV
 within 2.23 ns (ss_hot, limit 2.4 ns), and the drawn DAC's largest step error
 is 0.0005 LSB (ss_cold, limit 0.5 LSB). Their areas are 3157, 774 and
-2386 um2. The trim DAC's planted layout fault `interleave_slip` fails its LVS,
-and the start-up fault `startup_device_off` misses the start-up row, as they
-must.
+2074 um2. The trim DAC's planted layout fault `interleave_slip` fails its LVS,
+and the start-up fault `startup_device_off`, planted in the DAC's schematic
+and layout alike, misses the start-up row, as they must.
 
-At the crossing corners (`make crossings` on commit 1b2329f, doc/crossings.rst)
-every row holds except the calibration bench at ff_hot and fs_cold_high_r,
-where the DAC's range at the data lines does not reach the bench's test
-current, and the sweeps' DAC step at ss_hot_low_rc (0.63 uA). These stand in
-`signoff/pending`.
+At the crossing corners (`make crossings` on commit 6fdafb3, doc/crossings.rst)
+every row holds except the DAC step from the calibration sweeps at ff_hot,
+0.37 uA against 0.4 uA, where the DAC's own step falls to 0.38 uA. It stands
+in `signoff/pending`.
 
-Over the 64 tt samples the signed offset before trim has a sigma of 1.15 uA
-(-2.8 to +3.2 uA) and the SAR codes run from 8 to 23. The residual after trim
-is centred on zero by the search's half step (signed mean +0.05 uA at tt,
-against +0.22 uA before it, in the CI run of commit 551212a). The DAC's step at
-the data lines, from the test currents that flip DOUT at codes 0, 16 and 31, is
-0.450 uA at tt with the DAC's schematic, and was 0.500 uA with the ends at
--8.36 and +7.15 uA when the drawn DAC was extracted in the column (CI run of
-commit 502e9d8). Over 30 mismatch samples the DAC's own ends at the sense
-nodes run from -10.2 to -8.6 uA and from +8.1 to +9.5 uA. The weak cell's
-threshold shift alone leaves 92 to 94% of the nominal read current, its width
-shift 93%. The same run printed these access figures at the worst corner:
-load V_DS at the strobe 0.30 V (ss_hot), clamp V_SG 0.65 V (fs_cold), sense
-node 0.23 V (ss_hot), data-line settling 0.53 ns after WL (ss_cold),
-development after settling 0.20 ns (fs_cold), sense-node difference at the
-strobe 35.6 mV (ss_cold), VBP and VCLAMP deviation 16.6 and 15.3 mV (fs_cold),
-and SAE-to-WL skew 16 ps.
+Over the 64 tt samples the signed offset before trim has a sigma of 1.20 uA
+(-2.2 to +2.8 uA) and the SAR codes run from 11 to 22. The residual after trim
+lies within +-0.31 uA, centred on zero by the search's half step. Over 30
+mismatch samples the DAC's own ends at the sense nodes run from -7.3 to
+-6.3 uA and from +5.9 to +6.8 uA. Referred to the data lines the step is
+0.503 uA at tt, against the DAC's own 0.426 uA at the sense nodes.
 
 ### Bench run times
 
@@ -115,27 +101,29 @@ the machine busy. The plan's figures are estimates for one run.
 
 | Bench | Runs | Core-minutes | Plan, one run |
 |---|---|---|---|
-| column | 5 | 36.6 | 4 min |
-| access | 5 | 12.4 | 2 min |
-| weak_cell | 5 | 18.8 | 3 min |
-| calibration | 5 | 31.4 | 2 min |
-| offset | 94 | 102.6 | 0.7 min |
-| dac_threshold | 1 | 1.2 | |
-| dac_codes | 30 | 1.3 | |
-| supply | 1 | 1.7 | 2 min |
-| startup | 5 | 6.9 | |
-| fault startup_device_off (startup) | 7 | 7.3 | |
-| sense_frontend, latch and dac_codes in the blocks' configurations | 15 | 3.4 | |
+| column | 5 | 24.6 | 4 min |
+| access | 5 | 8.1 | 2 min |
+| weak_cell | 5 | 13.4 | 3 min |
+| calibration | 5 | 22.5 | 2 min |
+| offset | 94 | 81.6 | 0.7 min |
+| dac_threshold | 1 | 0.9 | |
+| dac_codes | 30 | 0.8 | |
+| supply | 1 | 1.3 | 2 min |
+| startup | 5 | 5.8 | |
+| fault startup_device_off (startup) | 5 | 4.9 | |
+| sense_frontend, latch and dac_codes in the blocks' configurations | 15 | 1.9 | |
 
-The whole CI run took 30.8 minutes on 8 cores and 224 CPU-minutes (the user
-time of the run, which includes the build, pytest, DRC, LVS and extraction),
-over the 25 minutes and 160 core-minutes that CI aims at with the drawn blocks
-extracted. The CI run of commit 33c539f, which stopped after the column's
-configuration, took 26.2 minutes and 177 CPU-minutes. The offset bench's runs
-took 54 s of CPU a sample there (20 s for the calibration run, 35 s for the
-search run). The extracted blocks hold more devices than their schematics
-(the front end 92 against 21, the latch 65 against 50), because every drawn
-finger is a device of its own in the extraction.
+The whole CI run took 22.6 minutes on 8 cores and 155 CPU-minutes (the user
+and system time of the run, which includes the build, pytest, DRC, LVS and
+extraction). Its benches' spans add up to 166 core-minutes, 6 over the 160
+that CI aims at with the drawn blocks extracted, while the CPU time is within
+it. Two other jobs shared the machine during the run. The offset bench took
+47 s of CPU a sample (17 s for the calibration run, 30 s for the search run),
+against 54 s in the CI run of commit 361577a, before the DAC was steered from
+the code. The extracted blocks hold more
+devices than their schematics (the front end 92 against 21, the latch 65
+against 50), because every drawn finger is a device of its own in the
+extraction.
 
 ## Ports
 
@@ -223,10 +211,8 @@ voltages stands across a 668-square rppd resistor in the long device's source.
 A PMOS mirror of four unit fingers closes the loop, and the units copy its gate
 line. A start-up device pulls the gate line down while the loop sits at zero
 current, and a skewed inverter turns it off once the diode conducts. The
-resistor sets a step of about 0.59 uA at the sense nodes at tt. The clamps'
-output conductance takes part of the DAC's current at the sense nodes, while a
-data-line current reaches the sinks almost whole, so the step referred to the
-data lines is 0.50 uA there.
+resistor sets a step of 0.43 uA at the sense nodes at tt, which is 0.50 uA
+referred to the data lines, where the rows set it (CI run of commit c4fa34d).
 
 ## Layout
 
@@ -320,10 +306,11 @@ On a fresh clone, with those tools installed:
     make test       # pytest, then signoff run on every configuration in signoff/
     make layout     # the three drawn blocks, into build/gds/
     make plots      # the layout plots in doc/layout/
-    make crossings  # the crossing corners, recorded in doc/crossings.rst (about 8 minutes on 8 cores)
+    make crossings  # the crossing corners, recorded in doc/crossings.rst (about 7 minutes on 8 cores)
 
-`.ci/run` installs the system packages, builds from source and runs `make test`,
-which takes about 31 minutes on 8 cores.
+`make column` took 4.6 minutes on a fresh clone of commit c4fa34d, the build
+included. `.ci/run` installs the system packages, builds from source and runs
+`make test`, which takes about 23 minutes on 8 cores.
 
 ## Layout of the repository
 
