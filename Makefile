@@ -11,7 +11,7 @@ LAYOUTS := sense_frontend strongarm_latch trim_dac
 GDS := $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 PORTS := $(LAYOUTS:%=$(BUILD)/gds/%.ports.json)
 
-.PHONY: all logic netlist stimulus loads layout plots venv test column crossings clean
+.PHONY: all logic netlist stimulus loads layout plots venv test column crossings reset flow clean
 
 all: logic layout netlist stimulus loads
 
@@ -73,6 +73,13 @@ test: all venv
 # the whole column at typical: calibrate, write and read back all 32 cells
 column: all venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/read_column.toml column --corner tt
+
+# cal_fsm's reset test in Icarus, and its ORFS flow for ihp-sg13g2, outside signoff
+reset: venv
+	$(VENV)/bin/python benches/logic.py $(BUILD)/logic/reset
+
+flow: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" sh flow/run.sh
 
 # corners between and beyond the locked ones, recorded in doc/crossings.rst; CI does not run it
 crossings: all venv
