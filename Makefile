@@ -11,7 +11,7 @@ LAYOUTS := sense_frontend strongarm_latch trim_dac
 GDS := $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 PORTS := $(LAYOUTS:%=$(BUILD)/gds/%.ports.json)
 
-.PHONY: all logic netlist stimulus loads layout plots venv test column crossings reset flow clean
+.PHONY: all logic netlist stimulus loads layout plots venv test column model crossings reset flow clean
 
 all: logic layout netlist stimulus loads
 
@@ -80,6 +80,10 @@ reset: venv
 
 flow: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" sh flow/run.sh
+
+# the real-number model against a short access run on transistors, at typical
+model: all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/read_column.toml model --corner tt
 
 # corners between and beyond the locked ones, recorded in doc/crossings.rst; CI does not run it
 crossings: all venv
