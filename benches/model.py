@@ -12,8 +12,8 @@ from measure.benches import matching, trim_code  # noqa: E402
 from measure.dac import transfer  # noqa: E402
 from measure.model import (PARAMETER_FILE, PARAMETERS, access_error_pct, access_sequence,  # noqa: E402
                            cell_current_ua, development, front_end, front_end_run, latch_delays,
-                           latch_parameters, model_access, parameters_include, printed_values,
-                           read_model_log, testbench, transistor_access)
+                           latch_parameters, model_access, model_bench, parameters_include, printed_values,
+                           read_model_log, transistor_access)
 from measure.run import END_OF_RUN, ROOT, column_deck, environment, ngspice, standard_cells  # noqa: E402
 from measure.trim import CODES, ZERO_CODE  # noqa: E402
 
@@ -214,7 +214,7 @@ class Bench:
         """Access time of each timed read of the model in Icarus, and its SAR's code."""
         (self.folder / PARAMETER_FILE).write_text(parameters_include(figures))
         bench = self.folder / "model_bench.sv"
-        bench.write_text(testbench(sequence))
+        bench.write_text(model_bench(sequence))
         program = self.folder / "model_bench.vvp"
         sources = [str(ROOT / "model" / name) for name in MODEL_SOURCES] + [str(ROOT / "logic" / "cal_fsm.sv")]
         built = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(self.folder), "-s", "model_bench",

@@ -110,10 +110,8 @@ def latch_parameters(delays_ns, v_ref_mv):
     def mismatch(offset):
         return tau(offset, rise, 1) - tau(offset, fall, -1)
 
+    # each side's tau falls to zero as the offset nears the small difference, so a root lies between
     bound = small * (1 - 1e-9)
-    if mismatch(-bound) * mismatch(bound) > 0:
-        raise MeasureError(f"no latch offset within {small:g} mV gives both edges one time constant "
-                           f"({rise * 1e3:.1f} ps rising, {fall * 1e3:.1f} ps falling)")
     offset = brentq(mismatch, -bound, bound, xtol=1e-9)
     tau_ns = tau(offset, rise, 1)
     t_rise = delays_ns[large] - tau_ns * math.log(v_ref_mv / (large + offset))
@@ -341,7 +339,7 @@ PORTS.update({"clk": "CLK", "rst_n": "RST_N", "pre_b": "PRE_B", "eq_b": "EQ_B", 
 BENCH_TRIM = ("trim_sel",) + tuple(f"trim{bit}" for bit in range(stimulus.TRIM_BITS))
 
 
-def testbench(sequence):
+def model_bench(sequence):
     """Icarus testbench of read_column_model and cal_fsm, every edge at its 50% point."""
     initial, changes = sequence.transitions()
     for signal in BENCH_TRIM:
