@@ -214,6 +214,57 @@ current, and a skewed inverter turns it off once the diode conducts. The
 resistor sets a step of 0.43 uA at the sense nodes at tt, which is 0.50 uA
 referred to the data lines, where the rows set it (CI run of commit c4fa34d).
 
+### Real-number model
+
+model/ holds a real-number SystemVerilog model of the column, one module for
+each block. Its top, read_column_model, has the ports of the transistor column
+less VDD and VSS, so that it and cal_fsm drop into a macro's testbench.
+Currents are in uA, the sense-node difference (SN less SNB) in mV and times in
+ns. Every parameter has a default, which is the model bench's figure at tt.
+
+| Module | Behaviour |
+|---|---|
+| column_array_model | 32 cells; a write stores DIN in the cell whose word line and column are selected while WE is high, and a read passes the selected cell's current I_cell to the data lines once PRE_B and EQ_B are high, positive when the cell holds one on its BL side |
+| trim_dac_model | I_dac = (code - 16) step, less half a step while CAL_DONE is low |
+| sense_frontend_model | zero while SAE is low; from t_settle after SAE and the word line rise, the difference approaches R_t (I_cell + k_dac I_dac + I_offset) with the time constant tau_sn |
+| strongarm_latch_model | strobes t_strobe after SAE rises, decides on the sign of the difference plus its own offset, and moves DOUT t_0 + tau_regen ln(v_ref / \|dv\|) after the strobe, with v_ref at VDD; DOUT holds until the next strobe |
+
+The model bench takes the parameters from block runs at its corner, through
+the corner's models and the drawn blocks' extracted netlists, and then runs
+the model in Icarus and the transistor column in ngspice on one sequence:
+calibration with cal_fsm, writes of rows 0 and 15 in both columns, and five
+reads, four of which move DOUT. Its figure is the model's worst access time
+(WL 50% to DOUT) against the transistors' worst.
+
+| Parameter | Block run |
+|---|---|
+| t_strobe, t_0, tau_regen, latch offset | the latch alone at +30, -30, +10 and -10 mV, its inputs at 0.16 V through 3.7 kOhm; the four delays fix a t_0 for each DOUT edge, one tau_regen and the offset, and the model takes the mean of the two t_0 |
+| t_settle, tau_sn, R_t | the front end on the mux and precharge, with the DAC and the latch (held in reset) as its load, reading a test current from each side; a fit of the difference over the SAE window |
+| k_dac, I_offset | the same run at codes 0, 16 and 31 with no test current, from the difference at the strobe instant against the reads' difference there |
+| step | a DC sweep of every code, the sense nodes held at their level at the strobe |
+| I_cell | an operating point of one cell holding zero, its bitlines at their levels at the strobe, counting the current that the cell's high side pushes into BLB |
+
+The front end's test current is the cell's read current with both bitlines at
+0.6 VDD, so R_t and tau_sn are those of a nominal read. The latch alone reads
+up to about 4 mV of SN over SNB as zero, so its smaller difference is 10 mV and
+not 3 mV. The DAC's current already flows in the sinks when SAE rises, while a
+read's difference is still developing at the strobe, so the DAC's share of the
+difference is larger at the strobe than when both have settled. k_dac is taken
+at the strobe, where the decision is made, and comes out at 1.35 to 1.5.
+
+In the model bench at each of the five corners (`signoff sim
+signoff/read_column.toml model` on commit d747afc), the model's worst access
+time was within 0.8 to 1.9% of the transistors' (1.333 against 1.347 ns at tt,
+2.168 against 2.211 ns at ss_hot), and each corner took 68 to 78 s of CPU time,
+most of it in the transistor run. The transistors' reads of one are 30 to 75 ps
+faster than their reads of zero, as the latch's own edges are, and the model's
+single t_0 falls between them. The model's SAR code was one above the
+transistors' at four corners and equal at ss_cold. The DAC step that the model
+takes, 0.426 uA at tt, is held to 0.4 to 0.6 uA by the project's own row
+model_dac_step, and the planted fault `dac_unit_length`, which makes the DAC's
+units 0.6 um long in the schematic and the layout while the reference fingers
+stay 3.3 um long, moves it to 1.85 uA.
+
 ## Layout
 
 The three analog blocks are drawn by one KLayout script each
@@ -271,6 +322,7 @@ waveforms of every bench come from one cycle definition in
 | flow | one run of the kit's ORFS flow, no corner (flow/run.sh) | cal_fsm synthesized, placed and routed on sg13g2_stdcell at 100 MHz: worst setup and hold slack at the slow and fast Liberty corners, and the violations left after detailed routing |
 | sense_frontend | one run (signoff/sense_frontend.toml) | the front end alone on the mux and precharge, with the DAC and the latch as its load: the sense-node difference at the latch's strobe for a 9 uA read from each data line |
 | latch | one run (signoff/strongarm_latch.toml) | the latch alone, its inputs at 0.16 V through 3.7 kOhm and 30 mV apart: SAE to DOUT for both signs |
+| model | a latch run, a front-end run, a DAC sweep and two cell operating points, then a short access run with cal_fsm in d_cosim and the model with cal_fsm in Icarus | the real-number model's parameters at the corner, then its worst access time against the transistors' on one calibration, write and read sequence (see Real-number model) |
 
 Any XSPICE element (d_cosim or a single bridge) roughly doubles the time
 points that ngspice takes in every cycle, so the logic runs only in the runs
@@ -316,6 +368,7 @@ means that every failing item stands in `signoff/pending` with its reason.
 On a fresh clone, with those tools installed:
 
     make column     # builds everything, then calibrates, writes and reads the whole column at typical
+    make model      # the real-number model against the transistors at typical
     make test       # pytest, then signoff run on every configuration in signoff/
     make layout     # the three drawn blocks, into build/gds/
     make plots      # the layout plots in doc/layout/
@@ -333,9 +386,10 @@ included. `.ci/run` installs the system packages, builds from source and runs
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block; read_column.spice is generated by scripts/make_read_column.py |
 | logic/ | cal_fsm.sv, the SAR calibration logic, and its reset testbench in logic/tb/ |
+| model/ | the real-number SystemVerilog model, read_column_model and one module a block |
 | flow/ | the ORFS configuration, constraints and corner timing script of cal_fsm, and run.sh, which runs them |
-| benches/ | ngspice decks, the command benches (calibration.py, weak_cell.py, offset.py, dac_threshold.py, and logic.py, which runs the reset test) and their shared includes; benches/stimulus/ and benches/include/loads.spice are generated by scripts/make_stimulus.py and scripts/make_loads.py |
-| measure/ | Python measurements: waveform reading, crossings, bit checks, sweep analysis, thresholds from search decisions, bench stimulus, wire-load estimates, the reset test's and the flow's reports |
+| benches/ | ngspice decks, the command benches (calibration.py, weak_cell.py, offset.py, dac_threshold.py, model.py, and logic.py, which runs the reset test) and their shared includes; benches/stimulus/ and benches/include/loads.spice are generated by scripts/make_stimulus.py and scripts/make_loads.py |
+| measure/ | Python measurements: waveform reading, crossings, bit checks, sweep analysis, thresholds from search decisions, bench stimulus, wire-load estimates, the model's parameters and access times, the reset test's and the flow's reports |
 | scripts/ | generators of the top-level netlist, the bench stimulus and the block benches' wire loads; scripts/layout/ holds the layout scripts, with the port and plot scripts beside them; run_times.py adds up the core-minutes of a sign-off run |
 | tests/ | pytest cases; tests/cases/ holds inputs the project wrote itself, and tests/faults/ the patches that plant deliberate faults for `signoff run` |
 | signoff/ | the sign-off configurations (the column, and the three drawn blocks), their locked limits and the pending list |
