@@ -14,22 +14,25 @@ module sense_frontend_model #(
     output real  difference_mv
 );
 
+    // the amplifier's offset, which a testbench may set to a mismatch draw
+    real offset_ua = I_OFFSET_UA;
     real target_mv;
     realtime start;
 
-    always @* target_mv = R_T_KOHM * (read_current_ua + K_DAC * dac_current_ua + I_OFFSET_UA);
-
-    // SAE and the word line rise together, so the data lines settle from the SAE edge
-    always @(posedge SAE) start = $realtime + T_SETTLE_NS;
+    always @* target_mv = R_T_KOHM * (read_current_ua + K_DAC * dac_current_ua + offset_ua);
 
     initial difference_mv = 0.0;
 
-    // first-order development, stepped with its exact decay
-    always #(TIME_STEP_NS) begin
-        if (!SAE)
-            difference_mv = 0.0;
-        else if ($realtime >= start)
-            difference_mv = target_mv + (difference_mv - target_mv) * $exp(-TIME_STEP_NS / TAU_SN_NS);
+    // SAE and the word line rise together, so the data lines settle from the SAE edge;
+    // the difference is stepped with its exact first-order decay while SAE is high
+    always @(posedge SAE) begin
+        start = $realtime + T_SETTLE_NS;
+        while (SAE) begin
+            #(TIME_STEP_NS);
+            if ($realtime >= start)
+                difference_mv = target_mv + (difference_mv - target_mv) * $exp(-TIME_STEP_NS / TAU_SN_NS);
+        end
+        difference_mv = 0.0;
     end
 
 endmodule
