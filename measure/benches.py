@@ -9,6 +9,7 @@ from .dac import search_shift_lsb, transfer
 from .trim import CODES, ZERO_CODE
 from .waveform import average, crossing, crossings, difference_at, value_at, worst
 from .errors import MeasureError
+from .noise import noise_figures
 from .wrdata import read_wrdata
 
 
@@ -292,4 +293,5 @@ POST = {
     "supply": supply_figures,
     "startup": startup_figures,
     "dac_codes": dac_codes_figures,
+    "noise": noise_figures,
 }
