@@ -11,7 +11,7 @@ LAYOUTS := sense_frontend strongarm_latch trim_dac
 GDS := $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 PORTS := $(LAYOUTS:%=$(BUILD)/gds/%.ports.json)
 
-.PHONY: all logic netlist stimulus loads layout plots venv test column model crossings reset flow clean
+.PHONY: all logic netlist stimulus loads layout plots venv test column model crossings reset flow noise clean
 
 all: logic layout netlist stimulus loads
 
@@ -84,6 +84,10 @@ flow: venv
 # the real-number model against a short access run on transistors, at typical
 model: all venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/read_column.toml model --corner tt
+
+# the comparator's noise estimate at tt and ss_hot, recorded in doc/noise.rst
+noise: all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/read_column.toml noise --corner tt,ss_hot --out $(BUILD)/noise
 
 # corners between and beyond the locked ones, recorded in doc/crossings.rst; CI does not run it
 crossings: all venv
