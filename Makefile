@@ -11,7 +11,7 @@ LAYOUTS := sense_frontend strongarm_latch trim_dac
 GDS := $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 PORTS := $(LAYOUTS:%=$(BUILD)/gds/%.ports.json)
 
-.PHONY: all logic netlist stimulus loads layout plots venv test column model crossings reset flow noise clean
+.PHONY: all logic netlist stimulus loads layout plots venv test column model crossings reset flow noise datasheet clean
 
 all: logic layout netlist stimulus loads
 
@@ -88,6 +88,18 @@ model: all venv
 # the comparator's noise estimate at tt and ss_hot, recorded in doc/noise.rst
 noise: all venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/read_column.toml noise --corner tt,ss_hot --out $(BUILD)/noise
+
+# the datasheet's plots in doc/datasheet, from a finished sign-off run that RUN_NAME names;
+# matplotlib is installed for this target alone, so CI's venv goes without it
+SIGNOFF_RUNS ?= $(BUILD)/signoff
+
+datasheet: $(VENV)/.datasheet
+	@test -n "$(RUN_NAME)" || { echo "give the run's name, e.g. make datasheet RUN_NAME=c4fa34d"; exit 1; }
+	$(VENV)/bin/python scripts/plot_datasheet.py $(RUN_NAME) --read-column $(SIGNOFF_RUNS)/read_column --trim-dac $(SIGNOFF_RUNS)/trim_dac
+
+$(VENV)/.datasheet: $(VENV)/.installed
+	$(VENV)/bin/pip install -q -e '.[datasheet]'
+	@touch $@
 
 # corners between and beyond the locked ones, recorded in doc/crossings.rst; CI does not run it
 crossings: all venv
