@@ -74,7 +74,7 @@ test: all venv
 column: all venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/read_column.toml column --corner tt
 
-# cal_fsm's reset test in Icarus, and its ORFS flow for ihp-sg13g2, outside signoff
+# cal_fsm's reset test and model testbench in Icarus, and its ORFS flow for ihp-sg13g2, outside signoff
 reset: venv
 	$(VENV)/bin/python benches/logic.py $(BUILD)/logic/reset
 
