@@ -1,6 +1,7 @@
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -210,32 +211,48 @@ class Bench:
                                    sequence, self.vdd)
         return access, trim_code(waves, sequence.reads[0].start, self.vdd)
 
-    def model(self, sequence, figures):
-        """Access time of each timed read of the model in Icarus, and its SAR's code."""
+    def icarus(self, top, text, figures):
+        """Build a testbench of the model and cal_fsm with the corner's parameters, run it, and return its output."""
         (self.folder / PARAMETER_FILE).write_text(parameters_include(figures))
-        bench = self.folder / "model_bench.sv"
-        bench.write_text(model_bench(sequence))
-        program = self.folder / "model_bench.vvp"
+        bench = self.folder / f"{top}.sv"
+        bench.write_text(text)
+        program = self.folder / f"{top}.vvp"
         sources = [str(ROOT / "model" / name) for name in MODEL_SOURCES] + [str(ROOT / "logic" / "cal_fsm.sv")]
-        built = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(self.folder), "-s", "model_bench",
+        built = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(self.folder), "-s", top,
                                 "-o", str(program), *sources, str(bench)], capture_output=True, text=True)
         log = self.folder / "iverilog.log"
         log.write_text(built.stdout + built.stderr)
         if built.returncode != 0 or (built.stdout + built.stderr).strip():
             raise MeasureError(f"iverilog did not build the model cleanly (see {log})")
 
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         ran = subprocess.run(["vvp", "-n", str(program)], cwd=self.folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu_s[top] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         log = self.folder / "model.log"
         log.write_text(ran.stdout + ran.stderr)
         if ran.returncode != 0 or ran.stderr.strip():
             raise MeasureError(f"vvp exited with {ran.returncode} or wrote errors (see {log})")
-        run = read_model_log(ran.stdout, str(log))
+        return ran.stdout, log
+
+    def model(self, sequence, figures):
+        """Access time of each timed read of the model in Icarus, and its SAR's code."""
+        text, log = self.icarus("model_bench", model_bench(sequence), figures)
+        run = read_model_log(text, str(log))
         return model_access(sequence, run), run.trim_code
 
 
-def main():
-    bench = Bench()
+@dataclass(frozen=True)
+class BlockRuns:
+    figures: dict
+    latch: object
+    fit: object
+    front_end: object
+    test_current_ua: float
 
+
+def block_parameters(bench):
+    """The model's parameters at the bench's corner, from the latch, front-end, DAC and cell runs."""
     t_strobe, delays = bench.latch()
     latch = latch_parameters(delays, 1e3 * bench.vdd)
 
@@ -260,6 +277,13 @@ def main():
         "v_ref_mv": 1e3 * bench.vdd,
         "latch_offset_mv": latch.offset_mv,
     }
+    return BlockRuns(figures, latch, fit, frontend, test_current)
+
+
+def main():
+    bench = Bench()
+    blocks = block_parameters(bench)
+    figures, latch, fit, frontend = blocks.figures, blocks.latch, blocks.fit, blocks.front_end
 
     sequence = access_sequence()
     transistor_ns, transistor_code = bench.transistors(sequence)
@@ -276,7 +300,7 @@ def main():
     print(f"transistor_access_ns = {transistor_worst:.4f}")
     print(f"model_trim_code = {model_code}")
     print(f"transistor_trim_code = {transistor_code}")
-    print(f"front_end_current_ua = {test_current:.4f}")
+    print(f"front_end_current_ua = {blocks.test_current_ua:.4f}")
     print(f"strobe_gain_kohm = {frontend.strobe_gain_kohm:.4f}")
     for _, name in PARAMETERS:
         print(f"{name} = {figures[name]:.6g}")
