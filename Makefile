@@ -11,7 +11,8 @@ LAYOUTS := sense_frontend strongarm_latch trim_dac
 GDS := $(LAYOUTS:%=$(BUILD)/gds/%.gds)
 PORTS := $(LAYOUTS:%=$(BUILD)/gds/%.ports.json)
 
-.PHONY: all logic netlist stimulus loads layout plots venv test column model crossings reset flow noise datasheet clean
+.PHONY: all logic netlist stimulus loads layout plots venv test column model crossings records records-sweep \
+	records-dac records-yield reset flow noise datasheet clean
 
 all: logic layout netlist stimulus loads
 
@@ -104,6 +105,27 @@ $(VENV)/.datasheet: $(VENV)/.installed
 # corners between and beyond the locked ones, recorded in doc/crossings.rst; CI does not run it
 crossings: all venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run crossings/crossings.toml
+
+# records of the model at the five corners, kept in doc/records.rst; CI does not run them.
+# SIGNOFF_FLAGS may hold -j N.
+SIGNOFF_FLAGS ?=
+
+records: all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run records/records.toml --out $(BUILD)/records/all $(SIGNOFF_FLAGS)
+	klayout -zz -r scripts/plot_records.py -rd run=$(BUILD)/records/all
+
+# calibration at every half step across the DAC's reach
+records-sweep: all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim records/records.toml sweep --out $(BUILD)/records/sweep $(SIGNOFF_FLAGS)
+
+# the model's DAC transfer against the drawn DAC's, and their plot in doc/records/
+records-dac: all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim records/records.toml dac_transfer dac_codes --out $(BUILD)/records/dac $(SIGNOFF_FLAGS)
+	klayout -zz -r scripts/plot_records.py -rd run=$(BUILD)/records/dac
+
+# 10000 drawn offsets at tt and ss_hot, each calibrated on the model
+records-yield: all venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim records/records.toml trim_yield --out $(BUILD)/records/yield $(SIGNOFF_FLAGS)
 
 clean:
 	rm -rf $(BUILD)
