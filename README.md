@@ -390,7 +390,7 @@ On a fresh clone, with those tools installed:
     make layout     # the three drawn blocks, into build/gds/
     make plots      # the layout plots in doc/layout/
     make crossings  # the crossing corners, recorded in doc/crossings.rst (about 7 minutes on 8 cores)
-    make records    # the model's calibration sweep, DAC transfer and trim yield at the five corners, recorded in doc/records.rst
+    make records    # the model's calibration sweep, DAC transfer and trim yield, recorded in doc/records.rst (about 4 minutes on 2 cores)
     make reset      # the reset test and the model testbench of cal_fsm in Icarus
     make flow       # cal_fsm through the ORFS flow for ihp-sg13g2, with its slack and routing figures
 
