@@ -37,3 +37,15 @@ def test_values_missing_or_garbled_fail(tmp_path):
         read_values(path)
     path.write_text("row,where,value,unit,netlist\naccess_time,tt,1.35,ns,schematic\naccess_time,ss_hot,2.2,ns,schematic\n")
     assert read_values(path) == {"access_time": [("tt", 1.35), ("ss_hot", 2.2)]}
+
+
+def test_printed_figures(tmp_path):
+    from datasheet_table import printed_figures
+    path = tmp_path / "command.log"
+    path.write_text("note: a note = 3\naccess_error_pct = 1.015\nk_dac = 1.47\n")
+    assert printed_figures(path) == {"access_error_pct": 1.015, "k_dac": 1.47}
+    path.write_text("k_dac = nan?\n")
+    with pytest.raises(TableError, match="not a number"):
+        printed_figures(path)
+    with pytest.raises(TableError, match="not found"):
+        printed_figures(tmp_path / "missing.log")
