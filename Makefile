@@ -90,13 +90,14 @@ model: all venv
 noise: all venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/read_column.toml noise --corner tt,ss_hot --out $(BUILD)/noise
 
-# the datasheet's plots in doc/datasheet, from a finished sign-off run that RUN_NAME names;
+# the datasheet's plots and tables in doc/datasheet, from a finished sign-off run whose commit RUN_NAME names;
 # matplotlib is installed for this target alone, so CI's venv goes without it
 SIGNOFF_RUNS ?= $(BUILD)/signoff
 
 datasheet: $(VENV)/.datasheet
 	@test -n "$(RUN_NAME)" || { echo "give the run's name, e.g. make datasheet RUN_NAME=c4fa34d"; exit 1; }
 	$(VENV)/bin/python scripts/plot_datasheet.py $(RUN_NAME) --read-column $(SIGNOFF_RUNS)/read_column --trim-dac $(SIGNOFF_RUNS)/trim_dac
+	$(VENV)/bin/python scripts/datasheet_table.py $(RUN_NAME) $(SIGNOFF_RUNS)
 
 $(VENV)/.datasheet: $(VENV)/.installed
 	$(VENV)/bin/pip install -q -e '.[datasheet]'

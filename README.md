@@ -278,14 +278,11 @@ the kit's deck, an LVS match and one row on the block alone at every corner.
 | strongarm_latch | input pair in two rows of ABBA fingers with dummies; cross-coupled pairs, reset devices and isolation inverters mirrored about the axis | SAE to the right DOUT for 30 mV of either sign, at most 2.4 ns |
 | trim_dac | one column of unit and reference fingers, mirrored so that every bit's units and the reference share the column's centroid; dummies at both ends | largest step error against the end-point step, at most 0.5 LSB |
 
-The column's configuration names the drawn front end and latch with
+The column's configuration names the three drawn blocks with
 `parasitics = "c"`, so every bench of the column simulates them extracted, and
 the schematic cells (bitcell, precharge, write driver, mux) keep their
-estimated wire loads. The drawn DAC passes its own configuration, but the
-column still simulates its schematic: with the extracted DAC the search ended
-up to three codes from balance, because the DAC's unit drain lines carry
-wiring out of proportion to each bit's weight (doc/failures.rst). That item
-stands in `signoff/pending` as `drawn_core`.
+estimated wire loads. Each pair of wires between blocks (DL and DLB, SN and
+SNB) is estimated at the longer of its two lengths, as routed to match.
 The wires between the drawn blocks are estimated from their port labels
 (build/gds/NAME.ports.json, written by scripts/layout_ports.py) in a floor
 plan with the front end under the mux and the DAC and the latch side by side
@@ -393,6 +390,8 @@ On a fresh clone, with those tools installed:
     make records    # the model's calibration sweep, DAC transfer and trim yield, recorded in doc/records.rst (about 4 minutes on 2 cores)
     make reset      # the reset test and the model testbench of cal_fsm in Icarus
     make flow       # cal_fsm through the ORFS flow for ihp-sg13g2, with its slack and routing figures
+    make noise      # the comparator's noise estimate at tt and ss_hot (doc/noise.rst)
+    make datasheet RUN_NAME=COMMIT   # the datasheet's plots and tables from a finished sign-off run
 
 `make column` took 4.6 minutes on a fresh clone of commit c4fa34d, the build
 included. `.ci/run` installs the system packages, builds from source and runs
