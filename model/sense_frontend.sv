@@ -17,19 +17,24 @@ module sense_frontend_model #(
     // the amplifier's offset, which a testbench may set to a mismatch draw
     real offset_ua = I_OFFSET_UA;
     real target_mv;
-    realtime start;
+    integer settle_steps;
+    integer steps;
 
     always @* target_mv = R_T_KOHM * (read_current_ua + K_DAC * dac_current_ua + offset_ua);
 
     initial difference_mv = 0.0;
 
     // SAE and the word line rise together, so the data lines settle from the SAE edge;
-    // the difference is stepped with its exact first-order decay while SAE is high
+    // the difference is stepped with its exact first-order decay while SAE is high, and
+    // the steps are counted, because comparing $realtime with a start time moved the
+    // first step by one at some absolute times
     always @(posedge SAE) begin
-        start = $realtime + T_SETTLE_NS;
+        settle_steps = $rtoi(T_SETTLE_NS / TIME_STEP_NS + 0.5);
+        steps = 0;
         while (SAE) begin
             #(TIME_STEP_NS);
-            if ($realtime >= start)
+            steps = steps + 1;
+            if (steps > settle_steps)
                 difference_mv = target_mv + (difference_mv - target_mv) * $exp(-TIME_STEP_NS / TAU_SN_NS);
         end
         difference_mv = 0.0;
