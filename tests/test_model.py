@@ -1,4 +1,5 @@
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -375,6 +376,43 @@ def test_model_calibrates_against_its_offset(tmp_path):
     figures = dict(FIGURES, k_dac=1.0, i_offset_ua=2.0)
     _, run = simulate_model(tmp_path, figures)
     assert run.trim_code in (11, 12)
+
+
+FRONT_END_BENCH = """`timescale 1ns/1ps
+module front_end_times;
+STARTS
+    logic sae = 1'b0;
+    real difference_mv;
+    sense_frontend_model #(.T_SETTLE_NS(0.063), .TAU_SN_NS(0.5), .R_T_KOHM(3.7), .I_OFFSET_UA(0.0)) frontend (
+        .SAE(sae), .read_current_ua(20.0), .dac_current_ua(0.0), .difference_mv(difference_mv)
+    );
+    initial begin
+        foreach (STARTS[index]) begin
+            #(STARTS[index] - $realtime) sae = 1'b1;
+            #0.070 $strobe("difference %.12f", difference_mv);
+            #1.0 sae = 1'b0;
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def test_front_end_model_steps_alike_at_every_absolute_time(tmp_path):
+    # a settling time on a whole picosecond, with SAE at absolute times where a
+    # comparison of $realtime against the start time came out either way
+    starts = [10.0 + 7.001 * index for index in range(200)]
+    declaration = f"    real STARTS[{len(starts)}] = '{{{', '.join(f'{start:.3f}' for start in starts)}}};"
+    (tmp_path / "front_end_times.sv").write_text(FRONT_END_BENCH.replace("STARTS\n", declaration + "\n", 1))
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "front_end_times", "-o", str(tmp_path / "times.vvp"),
+                    str(ROOT / "model" / "sense_frontend.sv"), str(tmp_path / "front_end_times.sv")],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "times.vvp")], cwd=tmp_path, check=True,
+                            capture_output=True, text=True)
+    values = [float(value) for value in re.findall(r"^difference (\S+)$", result.stdout, re.MULTILINE)]
+    assert len(values) == len(starts)
+    # 7 steps of 1 ps from the settling time to the sample, at every start
+    assert values == pytest.approx([3.7 * 20.0 * (1 - math.exp(-0.007 / 0.5))] * len(starts), rel=1e-9)
 
 
 def test_model_bench_refuses_a_bench_driven_code():
