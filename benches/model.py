@@ -16,7 +16,8 @@ from measure.model import (PARAMETER_FILE, PARAMETERS, access_error_pct, access_
                            latch_parameters, model_access, model_bench, parameters_include, printed_values,
                            read_model_log, transistor_access)
 from measure.run import END_OF_RUN, ROOT, column_deck, environment, ngspice, standard_cells  # noqa: E402
-from measure.trim import CODES, ZERO_CODE  # noqa: E402
+from measure.search_run import Phase, Sample, plan, thresholds  # noqa: E402
+from measure.trim import CODES, STEP_UA, ZERO_CODE  # noqa: E402
 
 # latch inputs as in the latch's own bench: the read common mode at tt, through a sink's resistance
 LATCH_COMMON_MODE_V = 0.16
@@ -31,8 +32,16 @@ LATCH_EDGE_NS = 0.05
 # about 5% at tt.
 CELL_LEVEL_GUESS = 0.6
 # name, code and sign of the test current of each cycle
-FRONT_END_CYCLES = (("code16", ZERO_CODE, 0), ("read_zero", ZERO_CODE, -1), ("read_one", ZERO_CODE, 1),
-                    ("code0", 0, 0), ("code31", CODES - 1, 0))
+FRONT_END_CYCLES = (("code16", ZERO_CODE, 0), ("read_zero", ZERO_CODE, -1), ("read_one", ZERO_CODE, 1))
+
+# The flip searches start about an ideal DAC's flip currents, shifted by the
+# raw offset at code 16, which dac_threshold put at +0.04 to +1.12 uA at the
+# five locked corners on commit 1fcaeae, with steps of 0.47 to 0.53 uA. The
+# window then holds every flip with 0.8 uA to spare.
+FLIP_CODES = (0, ZERO_CODE, CODES - 1)
+FLIP_CENTRE_UA = 0.5
+FLIP_HALF_UA = 2.0
+FLIP_RESOLUTION_UA = 0.25
 
 MODEL_SOURCES = ("column_array.sv", "trim_dac.sv", "sense_frontend.sv", "strongarm_latch.sv", "read_column.sv")
 
@@ -44,6 +53,7 @@ class Bench:
         self.netlist = environment("SIGNOFF_NETLIST")
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.cpu_s = {}
+        self.notes = []
 
     def run(self, name, lines):
         deck = self.folder / f"{name}.sp"
@@ -111,7 +121,7 @@ class Bench:
         sources = self.folder / "front_end.stimulus.spice"
         sources.write_text(sequence.spice())
         vectors = ("v(sae)", "v(sn)", "v(snb)", "v(bl0)", "v(blb0)")
-        lines = self.head("model: sense front end with a known read current and at trim codes 0, 16 and 31") + [
+        lines = self.head("model: sense front end reading a known current from each side, and at trim code 16") + [
             f".include {sources}",
             "",
             "* drivers",
@@ -154,6 +164,25 @@ class Bench:
                   for (name, _, sign), item in zip(FRONT_END_CYCLES, sequence.comparisons)]
         return front_end_run(waves.time, waves["v(sae)"], waves["v(sn)"], waves["v(snb)"], waves["v(bl0)"],
                              waves["v(blb0)"], cycles, t_strobe_ns, self.vdd)
+
+    def flips(self):
+        """Test current at the data lines that flips DOUT at each of FLIP_CODES, from a short search."""
+        phases = []
+        for code in FLIP_CODES:
+            centre = (ZERO_CODE - code) * STEP_UA + FLIP_CENTRE_UA
+            phases.append(Phase(f"code{code}", code, centre, FLIP_HALF_UA, FLIP_RESOLUTION_UA, lead_in=not phases))
+        search = plan(phases, "model_flips")
+        sample = Sample()
+        try:
+            waves, _ = sample.search(search, title="model: flip currents of the latch at trim codes 0, 16 and 31")
+        finally:
+            self.cpu_s.update(sample.cpu_s)
+        self.notes += sample.notes
+        found = thresholds(search, waves, self.vdd)
+        for result in found.values():
+            if result.bound:
+                raise MeasureError(result.note())
+        return {code: found[f"code{code}"].current_ua for code in FLIP_CODES}
 
     def dac_step(self, level):
         """End-point step of the DAC after calibration, its outputs held at the sense nodes' level."""
@@ -249,6 +278,7 @@ class BlockRuns:
     fit: object
     front_end: object
     test_current_ua: float
+    flips_ua: dict
 
 
 def block_parameters(bench):
@@ -261,7 +291,8 @@ def block_parameters(bench):
     run = bench.front_end(test_current, t_strobe)
     fit = development({name: run.developments[name] for name in ("read_zero", "read_one")})
     step = bench.dac_step(run.sense_level_v)
-    frontend = front_end(fit, test_current, run.strobe_mv, step)
+    flips = bench.flips()
+    frontend = front_end(fit, test_current, flips, step, t_strobe, latch.offset_mv)
 
     figures = {
         "i_cell_ua": bench.cell("cell", *run.bitlines_v),
@@ -277,7 +308,7 @@ def block_parameters(bench):
         "v_ref_mv": 1e3 * bench.vdd,
         "latch_offset_mv": latch.offset_mv,
     }
-    return BlockRuns(figures, latch, fit, frontend, test_current)
+    return BlockRuns(figures, latch, fit, frontend, test_current, flips)
 
 
 def main():
@@ -292,6 +323,8 @@ def main():
 
     print(f"note: DOUT falls {latch.edge_skew_ns * 1e3:+.1f} ps after it rises for one difference")
     print(f"note: the development fit lies within {fit.residual_mv:.2f} mV of the sense nodes")
+    for note in bench.notes:
+        print(f"note: {note}")
     for label in sorted(transistor_ns):
         print(f"note: {label}: {transistor_ns[label]:.4f} ns on transistors, {model_ns[label]:.4f} ns in the model")
     print("note: CPU time: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in bench.cpu_s.items()))
@@ -301,7 +334,10 @@ def main():
     print(f"model_trim_code = {model_code}")
     print(f"transistor_trim_code = {transistor_code}")
     print(f"front_end_current_ua = {blocks.test_current_ua:.4f}")
-    print(f"strobe_gain_kohm = {frontend.strobe_gain_kohm:.4f}")
+    for code, current in blocks.flips_ua.items():
+        print(f"flip_code{code}_ua = {current:.4f}")
+    print(f"dac_referred_step_ua = {frontend.referred_step_ua:.4f}")
+    print(f"model_strobe_gain_kohm = {frontend.strobe_gain_kohm:.4f}")
     for _, name in PARAMETERS:
         print(f"{name} = {figures[name]:.6g}")
 

@@ -37,7 +37,8 @@ def main(record):
         raise MeasureError(f"no mismatch samples gave a sigma of the raw offset at {corner}, only at "
                            + " and ".join(RAW_SIGMA_C4FA34D_UA))
     bench = Bench()
-    parameters = block_parameters(bench).figures
+    blocks = block_parameters(bench)
+    parameters = blocks.figures
 
     draws = None
     if record == "yield":
@@ -66,9 +67,14 @@ def main(record):
         print(f"note: {DRAWS} draws with seed {SEED}, sigma {RAW_SIGMA_C4FA34D_UA[corner]} uA about the model's "
               f"own raw offset")
 
+    for note in bench.notes:
+        print(f"note: {note}")
     print("note: CPU time: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in bench.cpu_s.items()))
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    for code, current in blocks.flips_ua.items():
+        print(f"flip_code{code}_ua = {current:.4f}")
+    print(f"dac_referred_step_ua = {blocks.front_end.referred_step_ua:.4f}")
     for _, name in PARAMETERS:
         print(f"{name} = {parameters[name]:.6g}")
 

@@ -7,6 +7,7 @@ from scipy.optimize import brentq, least_squares
 
 from . import stimulus
 from .bits import logic_level
+from .dac import ends_from_thresholds
 from .errors import MeasureError
 from .trim import CODES, ZERO_CODE
 from .waveform import crossings, value_at
@@ -126,12 +127,11 @@ class FrontEndRun:
     """What the model takes from the front end's run, one cycle of each name.
 
     ``developments`` holds (ns from SAE, mV) of the sense-node difference in
-    each read's SAE window, ``strobe_mv`` the difference at the strobe of
-    every cycle, ``bitlines_v`` BL and BLB at the strobe of the read of zero,
-    and ``sense_level_v`` the sense nodes' mean at the strobe at code 16.
+    each read's SAE window, ``bitlines_v`` BL and BLB at the strobe of the
+    read of zero, and ``sense_level_v`` the sense nodes' mean at the strobe at
+    code 16.
     """
     developments: dict
-    strobe_mv: dict
     bitlines_v: tuple
     sense_level_v: float
 
@@ -145,14 +145,13 @@ def front_end_run(t, sae, sn, snb, bl, blb, cycles, t_strobe_ns, vdd):
     """
     half = vdd / 2
     difference = (np.asarray(sn, dtype=float) - np.asarray(snb, dtype=float)) * 1e3
-    developments, strobe_mv, bitlines, sense_level = {}, {}, None, None
+    developments, bitlines, sense_level = {}, None, None
     for name, current, start in cycles:
         rise = _edge_in(t, sae, half, "rise", start, start + stimulus.CYCLE_PS * 1e-12, f"SAE in cycle {name}")
         fall = _edge_in(t, sae, half, "fall", rise, start + stimulus.CYCLE_PS * 1e-12, f"SAE in cycle {name}")
         strobe = rise + t_strobe_ns * NS
         if not strobe < fall:
             raise MeasureError(f"the strobe at {t_strobe_ns:.3f} ns after SAE comes after SAE falls in cycle {name}")
-        strobe_mv[name] = value_at(t, difference, strobe)
         if current:
             inside = (t >= rise) & (t <= fall)
             developments[name] = ((t[inside] - rise) / NS, difference[inside])
@@ -162,7 +161,7 @@ def front_end_run(t, sae, sn, snb, bl, blb, cycles, t_strobe_ns, vdd):
             sense_level = 0.5 * (value_at(t, sn, strobe) + value_at(t, snb, strobe))
     if bitlines is None or sense_level is None:
         raise MeasureError(f"the front end's run needs a read_zero and a code{ZERO_CODE} cycle")
-    return FrontEndRun(developments, strobe_mv, bitlines, sense_level)
+    return FrontEndRun(developments, bitlines, sense_level)
 
 
 # largest distance of the fit from the sense nodes, against the largest difference
@@ -228,38 +227,50 @@ class FrontEnd:
     k_dac: float
     i_offset_ua: float
     strobe_gain_kohm: float
+    referred_step_ua: float
 
 
-def front_end(fit, current_ua, strobe_mv, dac_step_ua):
-    """Front-end parameters from the development fit and the differences at the strobe.
+def model_strobe_gain_kohm(r_t_kohm, t_settle_ns, tau_sn_ns, t_strobe_ns):
+    """Difference that the model's front end gives at its latch's strobe, in mV for each uA."""
+    if not (r_t_kohm > 0 and tau_sn_ns > 0):
+        raise MeasureError(f"R_t of {r_t_kohm:.4g} kOhm and tau_sn of {tau_sn_ns:.4g} ns give no front end")
+    if not t_strobe_ns > t_settle_ns:
+        raise MeasureError(f"the strobe at {t_strobe_ns:.4g} ns comes before the difference starts "
+                           f"to develop at {t_settle_ns:.4g} ns")
+    return r_t_kohm * (1 - math.exp(-(t_strobe_ns - t_settle_ns) / tau_sn_ns))
+
+
+def front_end(fit, current_ua, flips_ua, dac_step_ua, t_strobe_ns, latch_offset_mv):
+    """Front-end parameters from the development fit and the flip currents of the latch.
 
     ``fit`` holds the amplitudes of "read_zero" (-current_ua) and "read_one"
-    (+current_ua). ``strobe_mv`` holds the difference at the strobe for those
-    and for "code0", "code16" and "code31". R_t is the settled difference for
-    each uA. The DAC's weight and the offset are taken at the strobe against
-    the reads' own difference there, because the DAC's current is in the
-    sinks before SAE rises and does not develop as a read does.
+    (+current_ua), and R_t is the settled difference for each uA of a full
+    read. ``flips_ua`` maps codes 0, 16 and 31 to the test current at the data
+    lines that flips DOUT there, with the latch deciding.
+
+    The drawn latch goes on integrating the sense nodes for a few hundred ps
+    after its strobe, while a read's difference still grows and the DAC's has
+    settled, so no difference at the strobe instant weighs the DAC as the
+    latch does. k_dac makes the model's step at the data lines the flip
+    currents' end-point step, and I_offset puts the model's flip at code 16
+    on the transistors', its latch offset referred through the model's own
+    difference at the strobe.
     """
     if not current_ua > 0:
         raise MeasureError(f"the front end's test current is {current_ua} uA, not positive")
     if not dac_step_ua > 0:
         raise MeasureError(f"the DAC step is {dac_step_ua} uA, not positive")
-    missing = {"read_zero", "read_one", "code0", f"code{ZERO_CODE}", f"code{CODES - 1}"} - set(strobe_mv)
-    missing |= {"read_zero", "read_one"} - set(fit.amplitudes_mv)
+    missing = {"read_zero", "read_one"} - set(fit.amplitudes_mv)
     if missing:
         raise MeasureError(f"the front end's run holds no {', '.join(sorted(missing))}")
 
     r_t = (fit.amplitudes_mv["read_one"] - fit.amplitudes_mv["read_zero"]) / (2 * current_ua)
-    gain = (strobe_mv["read_one"] - strobe_mv["read_zero"]) / (2 * current_ua)
-    if not (r_t > 0 and gain > 0):
-        raise MeasureError(f"a read of one leaves SN below SNB ({r_t:.4g} kOhm settled, "
-                           f"{gain:.4g} kOhm at the strobe)")
-    dac = strobe_mv[f"code{CODES - 1}"] - strobe_mv["code0"]
-    k_dac = dac / (gain * (CODES - 1) * dac_step_ua)
-    if not k_dac > 0:
-        raise MeasureError(f"code {CODES - 1} reads lower than code 0 ({dac:+.3f} mV at the strobe)")
-    offset = strobe_mv[f"code{ZERO_CODE}"] / gain
-    return FrontEnd(fit.t_settle_ns, fit.tau_ns, r_t, k_dac, offset, gain)
+    if not r_t > 0:
+        raise MeasureError(f"a read of one leaves SN below SNB ({r_t:.4g} kOhm settled)")
+    ends = ends_from_thresholds(flips_ua)
+    gain = model_strobe_gain_kohm(r_t, fit.t_settle_ns, fit.tau_ns, t_strobe_ns)
+    offset = -latch_offset_mv / gain - flips_ua[ZERO_CODE]
+    return FrontEnd(fit.t_settle_ns, fit.tau_ns, r_t, ends.step_ua / dac_step_ua, offset, gain, ends.step_ua)
 
 
 # bitcell

@@ -9,7 +9,7 @@ import pytest
 from measure import MeasureError, stimulus
 from measure.model import (PARAMETER_FILE, PARAMETERS, Development, ModelRun, access_error_pct,
                            access_sequence, cell_current_ua, development, front_end, front_end_run,
-                           latch_delays, latch_parameters, model_access, model_bench,
+                           latch_delays, latch_parameters, model_access, model_bench, model_strobe_gain_kohm,
                            parameters_include, printed_values, read_label, read_model_log, timed_reads,
                            transistor_access)
 
@@ -133,13 +133,12 @@ def test_latch_law_garbled_delays_fail(change, message):
 # sense front end
 
 SETTLE_NS, TAU_NS = 0.06, 0.5
-FRONT_END = (("code16", 0.0, 0.5), ("read_zero", -20.0, -74.0), ("read_one", 20.0, 76.0),
-             ("code0", 0.0, -26.0), ("code31", 0.0, 25.0))
+FRONT_END = (("code16", 0.0, 0.5), ("read_zero", -20.0, -74.0), ("read_one", 20.0, 76.0))
 
 
 def front_end_traces(strobe_ns=0.7):
     """SN and SNB about 0.2 V, whose difference in each cycle settles toward its amplitude in mV."""
-    t = np.arange(0, 50e-9 + 1e-13, 2e-12)
+    t = np.arange(0, 30e-9 + 1e-13, 2e-12)
     sae = np.zeros_like(t)
     difference = np.zeros_like(t)
     cycles = []
@@ -165,9 +164,9 @@ def developed_at(amplitude, strobe_ns):
 def test_front_end_run_known_answer():
     t, sae, sn, snb, bl, blb, cycles = front_end_traces()
     run = front_end_run(t, sae, sn, snb, bl, blb, cycles, 0.7, VDD)
-    for name, _, amplitude in FRONT_END:
-        assert run.strobe_mv[name] == pytest.approx(developed_at(amplitude, 0.7), abs=0.05)
     assert set(run.developments) == {"read_zero", "read_one"}
+    times, values = run.developments["read_one"]
+    assert np.interp(0.7, times, values) == pytest.approx(developed_at(76.0, 0.7), abs=0.05)
     assert run.bitlines_v == pytest.approx((0.66, 0.77))
     assert run.sense_level_v == pytest.approx(0.2)
 
@@ -219,38 +218,82 @@ def test_development_garbled_segments_fail(segments, message):
         development(segments)
 
 
-STROBE = {"read_zero": -50.0, "read_one": 52.0, "code0": -25.0, "code16": 0.8, "code31": 24.0}
 FIT = Development(0.06, 0.5, {"read_zero": -74.0, "read_one": 76.0}, 1.0)
+FLIPS = {0: 8.6, 16: 0.5, 31: -6.9}
+
+
+def test_model_strobe_gain_known_answer():
+    assert model_strobe_gain_kohm(3.75, 0.06, 0.5, 0.56) == pytest.approx(3.75 * (1 - math.exp(-1)))
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((3.75, 0.06, 0.5, 0.05), "comes before"),
+    ((0.0, 0.06, 0.5, 0.7), "no front end"),
+    ((3.75, 0.06, -0.5, 0.7), "no front end"),
+])
+def test_model_strobe_gain_garbled_fails(arguments, message):
+    with pytest.raises(MeasureError, match=message):
+        model_strobe_gain_kohm(*arguments)
 
 
 def test_front_end_known_answer():
-    found = front_end(FIT, 20.0, STROBE, 0.43)
+    found = front_end(FIT, 20.0, FLIPS, 0.43, 0.56, -4.0)
+    gain = 3.75 * (1 - math.exp(-1))
     assert found.r_t_kohm == pytest.approx(150.0 / 40.0)
-    assert found.strobe_gain_kohm == pytest.approx(102.0 / 40.0)
-    assert found.k_dac == pytest.approx(49.0 / (2.55 * 31 * 0.43))
-    assert found.i_offset_ua == pytest.approx(0.8 / 2.55)
+    assert found.strobe_gain_kohm == pytest.approx(gain)
+    assert found.referred_step_ua == pytest.approx(15.5 / 31)
+    assert found.k_dac == pytest.approx(0.5 / 0.43)
+    assert found.i_offset_ua == pytest.approx(4.0 / gain - 0.5)
     assert (found.t_settle_ns, found.tau_sn_ns) == (0.06, 0.5)
 
 
+def model_flip_ua(found, code, step_ua, latch_offset_mv):
+    """Test current that flips the model's equations at a code with CAL_DONE high."""
+    return -latch_offset_mv / found.strobe_gain_kohm - found.i_offset_ua - found.k_dac * (code - 16) * step_ua
+
+
+def test_front_end_puts_the_model_flips_on_the_transistors():
+    found = front_end(FIT, 20.0, FLIPS, 0.43, 0.7, -4.1)
+    for code in (0, 16, 31):
+        assert model_flip_ua(found, code, 0.43, -4.1) == pytest.approx(
+            FLIPS[16] + (FLIPS[31] - FLIPS[0]) / 31 * (code - 16))
+    assert model_flip_ua(found, 16, 0.43, -4.1) == pytest.approx(FLIPS[16])
+
+
+def test_front_end_twice_the_step_halves_k_dac():
+    once = front_end(FIT, 20.0, FLIPS, 0.43, 0.7, -4.1)
+    twice = front_end(FIT, 20.0, FLIPS, 0.86, 0.7, -4.1)
+    assert twice.k_dac == pytest.approx(once.k_dac / 2)
+    assert twice.referred_step_ua == pytest.approx(once.referred_step_ua)
+
+
+def test_front_end_offset_follows_the_sign_of_the_latch_offset():
+    toward_zero = front_end(FIT, 20.0, FLIPS, 0.43, 0.7, -4.1)
+    toward_one = front_end(FIT, 20.0, FLIPS, 0.43, 0.7, 4.1)
+    assert toward_zero.i_offset_ua > toward_one.i_offset_ua
+    assert toward_zero.i_offset_ua + toward_one.i_offset_ua == pytest.approx(-2 * FLIPS[16])
+
+
 def test_front_end_swapped_reads_fail():
-    swapped = dict(STROBE, read_zero=52.0, read_one=-50.0)
     with pytest.raises(MeasureError, match="SN below SNB"):
-        front_end(Development(0.06, 0.5, {"read_zero": 76.0, "read_one": -74.0}, 1.0), 20.0, swapped, 0.43)
+        front_end(Development(0.06, 0.5, {"read_zero": 76.0, "read_one": -74.0}, 1.0), 20.0, FLIPS, 0.43,
+                  0.7, -4.1)
 
 
 def test_front_end_swapped_dac_ends_fail():
-    with pytest.raises(MeasureError, match="reads lower than code 0"):
-        front_end(FIT, 20.0, dict(STROBE, code0=24.0, code31=-25.0), 0.43)
+    with pytest.raises(MeasureError, match="do not fall with the code"):
+        front_end(FIT, 20.0, {0: -6.9, 16: 0.5, 31: 8.6}, 0.43, 0.7, -4.1)
 
 
-@pytest.mark.parametrize("strobe, current, step_ua, message", [
-    ({key: value for key, value in STROBE.items() if key != "code31"}, 20.0, 0.43, "code31"),
-    (STROBE, 0.0, 0.43, "not positive"),
-    (STROBE, 20.0, -0.43, "not positive"),
+@pytest.mark.parametrize("fit, flips, current, step_ua, message", [
+    (FIT, {0: 8.6, 16: 0.5}, 20.0, 0.43, "codes"),
+    (FIT, FLIPS, 0.0, 0.43, "not positive"),
+    (FIT, FLIPS, 20.0, -0.43, "not positive"),
+    (Development(0.06, 0.5, {"read_one": 76.0}, 1.0), FLIPS, 20.0, 0.43, "read_zero"),
 ])
-def test_front_end_missing_inputs_fail(strobe, current, step_ua, message):
+def test_front_end_missing_inputs_fail(fit, flips, current, step_ua, message):
     with pytest.raises(MeasureError, match=message):
-        front_end(FIT, current, strobe, step_ua)
+        front_end(fit, current, flips, step_ua, 0.7, -4.1)
 
 
 # bitcell
