@@ -34,14 +34,19 @@ CELL_LEVEL_GUESS = 0.6
 # name, code and sign of the test current of each cycle
 FRONT_END_CYCLES = (("code16", ZERO_CODE, 0), ("read_zero", ZERO_CODE, -1), ("read_one", ZERO_CODE, 1))
 
-# The flip searches start about an ideal DAC's flip currents, shifted by the
-# raw offset at code 16, which dac_threshold put at +0.04 to +1.12 uA at the
-# five locked corners on commit 1fcaeae, with steps of 0.47 to 0.53 uA. The
-# window then holds every flip with 0.8 uA to spare.
+# The flip searches start about the flips of an ideal DAC with the swept step,
+# referred to the data lines by a typical k_dac (1.12 to 1.17 at the locked
+# corners, make records on commit f256521) and shifted by a typical raw offset
+# at code 16 (+0.04 to +1.12 uA from dac_threshold at the locked corners on
+# commit 1fcaeae). There the window holds every flip with 1.3 uA to spare. It
+# widens with the step, so that a DAC far from its design, as in the fault
+# dac_unit_length, still ends in a figure rather than a crash.
 FLIP_CODES = (0, ZERO_CODE, CODES - 1)
+FLIP_K_DAC = 1.15
 FLIP_CENTRE_UA = 0.5
 FLIP_HALF_UA = 2.0
-FLIP_RESOLUTION_UA = 0.25
+# four comparisons a code
+FLIP_BRACKETS = 16
 
 MODEL_SOURCES = ("column_array.sv", "trim_dac.sv", "sense_frontend.sv", "strongarm_latch.sv", "read_column.sv")
 
@@ -165,12 +170,16 @@ class Bench:
         return front_end_run(waves.time, waves["v(sae)"], waves["v(sn)"], waves["v(snb)"], waves["v(bl0)"],
                              waves["v(blb0)"], cycles, t_strobe_ns, self.vdd)
 
-    def flips(self):
+    def flips(self, dac_step_ua):
         """Test current at the data lines that flips DOUT at each of FLIP_CODES, from a short search."""
+        if not dac_step_ua > 0:
+            raise MeasureError(f"the DAC step is {dac_step_ua} uA, not positive")
+        referred = FLIP_K_DAC * dac_step_ua
+        half = FLIP_HALF_UA * max(1.0, referred / STEP_UA)
         phases = []
         for code in FLIP_CODES:
-            centre = (ZERO_CODE - code) * STEP_UA + FLIP_CENTRE_UA
-            phases.append(Phase(f"code{code}", code, centre, FLIP_HALF_UA, FLIP_RESOLUTION_UA, lead_in=not phases))
+            centre = (ZERO_CODE - code) * referred + FLIP_CENTRE_UA
+            phases.append(Phase(f"code{code}", code, centre, half, 2 * half / FLIP_BRACKETS, lead_in=not phases))
         search = plan(phases, "model_flips")
         sample = Sample()
         try:
@@ -291,7 +300,7 @@ def block_parameters(bench):
     run = bench.front_end(test_current, t_strobe)
     fit = development({name: run.developments[name] for name in ("read_zero", "read_one")})
     step = bench.dac_step(run.sense_level_v)
-    flips = bench.flips()
+    flips = bench.flips(step)
     frontend = front_end(fit, test_current, flips, step, t_strobe, latch.offset_mv)
 
     figures = {
