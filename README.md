@@ -240,30 +240,41 @@ reads, four of which move DOUT. Its figure is the model's worst access time
 |---|---|
 | t_strobe, t_0, tau_regen, latch offset | the latch alone at +30, -30, +10 and -10 mV, its inputs at 0.16 V through 3.7 kOhm; the four delays fix a t_0 for each DOUT edge, one tau_regen and the offset, and the model takes the mean of the two t_0 |
 | t_settle, tau_sn, R_t | the front end on the mux and precharge, with the DAC and the latch (held in reset) as its load, reading a test current from each side; a fit of the difference over the SAE window |
-| k_dac, I_offset | the same run at codes 0, 16 and 31 with no test current, from the difference at the strobe instant against the reads' difference there |
+| k_dac, I_offset | a search of four comparisons a code for the test current at the data lines that flips DOUT at codes 0, 16 and 31, on the deck of the dac_threshold bench; k_dac makes the model's step at the data lines the flips' end-point step, and I_offset puts the model's flip at code 16 on theirs, the latch offset referred through the model's difference at its strobe |
 | step | a DC sweep of every code, the sense nodes held at their level at the strobe |
 | I_cell | an operating point of one cell holding zero, its bitlines at their levels at the strobe, counting the current that the cell's high side pushes into BLB |
 
 The front end's test current is the cell's read current with both bitlines at
 0.6 VDD, so R_t and tau_sn are those of a nominal read. The latch alone reads
 up to about 4 mV of SN over SNB as zero, so its smaller difference is 10 mV and
-not 3 mV. The DAC's current already flows in the sinks when SAE rises, while a
-read's difference is still developing at the strobe, so the DAC's share of the
-difference is larger at the strobe than when both have settled. k_dac is taken
-at the strobe, where the decision is made, and comes out at 1.35 to 1.5.
+not 3 mV. The drawn latch goes on integrating the sense nodes for a few
+hundred ps after its strobe, while a read's difference still grows and the
+DAC's, whose current already flows in the sinks when SAE rises, has settled.
+No difference at the strobe instant weighs the DAC as the latch does, so k_dac
+and I_offset come from flips with the latch deciding (Records, The DAC's
+transfer). k_dac comes out at 1.09 to 1.19, and I_offset, which also carries
+the latch offset's referral, at 0.49 to 1.19 uA (`make records` on commit
+d518530).
 
 In the model bench at each of the five corners (`signoff sim
-signoff/read_column.toml model` on commit d747afc), the model's worst access
-time was within 0.8 to 1.9% of the transistors' (1.333 against 1.347 ns at tt,
-2.168 against 2.211 ns at ss_hot), and each corner took 68 to 78 s of CPU time,
-most of it in the transistor run. The transistors' reads of one are 30 to 75 ps
-faster than their reads of zero, as the latch's own edges are, and the model's
-single t_0 falls between them. The model's SAR code was one above the
-transistors' at four corners and equal at ss_cold. The DAC step that the model
-takes, 0.426 uA at tt, is held to 0.4 to 0.6 uA by the project's own row
+signoff/read_column.toml model --corner C` on commit d518530), the model's
+worst access time was within 0.8 to 2.0% of the transistors' (1.333 against
+1.347 ns at tt, 2.167 against 2.211 ns at ss_hot, 1.072 against 1.086 ns at
+fs_cold), and each corner took 83 to 97 s of CPU time, 51 to 62 s of it in the
+transistor run and 21 to 26 s in the flip search. The transistors' reads of
+one are 30 to 73 ps faster than their reads of zero, as the latch's own edges
+are, and the model's single t_0 falls between them. The model's SAR code
+equalled the transistors' at tt, sf_cold and fs_cold, and was one above at
+ss_hot and one below at ss_cold, where the search's flip at code 16 is 0.33 uA
+above and 0.10 uA below dac_threshold's. The model's step at the data lines
+(dac_referred_step_ua) is 0.506 uA at tt, against 0.503 uA from
+dac_threshold, and 0.465 to 0.530 uA over the corners, within 1.2% of
+dac_threshold's at each. The DAC step that the model takes at the sense nodes,
+0.426 uA at tt, is held to 0.4 to 0.6 uA by the project's own row
 model_dac_step, and the planted fault `dac_unit_length`, which makes the DAC's
 units 0.6 um long in the schematic and the layout while the reference fingers
-stay 3.3 um long, moves it to 1.85 uA.
+stay 3.3 um long, moves it to 1.85 uA. The flip search widens with the swept
+step, so the bench still runs to its figures under that fault.
 
 ## Layout
 
@@ -319,7 +330,7 @@ waveforms of every bench come from one cycle definition in
 | flow | one run of the kit's ORFS flow, no corner (flow/run.sh) | cal_fsm synthesized, placed and routed on sg13g2_stdcell at 100 MHz: worst setup and hold slack at the slow and fast Liberty corners, and the violations left after detailed routing |
 | sense_frontend | one run (signoff/sense_frontend.toml) | the front end alone on the mux and precharge, with the DAC and the latch as its load: the sense-node difference at the latch's strobe for a 9 uA read from each data line |
 | latch | one run (signoff/strongarm_latch.toml) | the latch alone, its inputs at 0.16 V through 3.7 kOhm and 30 mV apart: SAE to DOUT for both signs |
-| model | a latch run, a front-end run, a DAC sweep and two cell operating points, then a short access run with cal_fsm in d_cosim and the model with cal_fsm in Icarus | the real-number model's parameters at the corner, then its worst access time against the transistors' on one calibration, write and read sequence (see Real-number model) |
+| model | a latch run, a front-end run, a DAC sweep, a flip search at codes 0, 16 and 31 and two cell operating points, then a short access run with cal_fsm in d_cosim and the model with cal_fsm in Icarus | the real-number model's parameters at the corner, then its worst access time against the transistors' on one calibration, write and read sequence (see Real-number model) |
 
 Any XSPICE element (d_cosim or a single bridge) roughly doubles the time
 points that ngspice takes in every cycle, so the logic runs only in the runs
@@ -387,7 +398,7 @@ On a fresh clone, with those tools installed:
     make layout     # the three drawn blocks, into build/gds/
     make plots      # the layout plots in doc/layout/
     make crossings  # the crossing corners, recorded in doc/crossings.rst (about 7 minutes on 8 cores)
-    make records    # the model's calibration sweep, DAC transfer and trim yield, recorded in doc/records.rst (about 4 minutes on 2 cores)
+    make records    # the model's calibration sweep, DAC transfer and trim yield, recorded in doc/records.rst (about 6 minutes on 2 cores)
     make reset      # the reset test and the model testbench of cal_fsm in Icarus
     make flow       # cal_fsm through the ORFS flow for ihp-sg13g2, with its slack and routing figures
     make noise      # the comparator's noise estimate at tt and ss_hot (doc/noise.rst)
