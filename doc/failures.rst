@@ -305,3 +305,24 @@ Access figures taken from the wrong edges
     is taken at DOUT's last crossing before the sample, settling is
     interpolated between time steps, and a supply current of the wrong sign
     fails. The known-answer tests that found these stay in the suite.
+
+Real-number model
+-----------------
+
+Model's DAC step 25% above the transistors'
+    The model bench took the DAC's weight at the strobe instant from the front
+    end's run, against the difference that a full read gives there, and the
+    model's step referred to the data lines came out at 0.627 uA at tt against
+    the dac_threshold bench's 0.503 uA (make records on commit c3cc4ea). The
+    latch goes on integrating the sense nodes after its strobe while a read's
+    difference still grows and the DAC's has settled, so the weight at the
+    strobe instant overstates the DAC. The model bench now finds the test
+    currents that flip DOUT at codes 0, 16 and 31, with the latch deciding as
+    in the column, and the model's step lies within 1.2% of dac_threshold's at
+    every corner (doc/records.rst).
+
+Model's decision moved with the absolute time
+    The front end's model compared the simulation time with the end of
+    settling in floating point, so at some absolute times settling began one
+    time step late, and one code's flip offset moved by 0.0012 uA. The model
+    now counts its steps from the SAE edge.

@@ -14,7 +14,7 @@ module sense_frontend_model #(
     output real  difference_mv
 );
 
-    // the amplifier's offset, which a testbench may set to a mismatch draw
+    // offset at code 16 referred to the data lines, which a testbench may set to a mismatch draw
     real offset_ua = I_OFFSET_UA;
     real target_mv;
     integer settle_steps;
