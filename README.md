@@ -36,7 +36,7 @@ the column simulates them from their extracted netlists (see Layout).
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone of commit c4fa34d, on
+Every figure below is from `.ci/run` on a fresh clone of commit 33bc133, on
 2026-12-26 (`signoff run` on each configuration in signoff/), at the five corners of the
 specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
 100 C), sf_cold (1.08 V, -20 C) and fs_cold (1.32 V, -20 C). The sense front
@@ -44,9 +44,10 @@ end, the trim DAC and the latch are simulated from their extracted layouts in
 every bench, and the rest of the column (cells, precharge, write drivers and
 mux) from its schematic with estimated wire loads; the View column says
 "extracted" where the drawn blocks take part. The offset rows use fixed-seed
-mismatch samples at tt and ss_hot. There is no model yet. The column's run
-ended SIGNOFF OPEN, with every failing item in `signoff/pending`, and each
-drawn block's run SIGNOFF PASS.
+mismatch samples at tt and ss_hot. Every configuration's run ended SIGNOFF
+PASS. The datasheet (doc/datasheet.rst) gives every row at every corner from
+the same run. The transistor figures equal those of the CI run of commit
+c4fa34d, before the model and the logic's benches were added.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -69,8 +70,13 @@ drawn block's run SIGNOFF PASS.
 | trim DAC ends against code 16 at the data lines (own rows) | -8.0 and +7.5 uA within one step | -8.13 and +7.45 uA | tt | extracted |
 | DAC step spread over mismatch at the sense nodes, printed only | none | 3.5% (sigma/mean) | tt | extracted |
 | bias start-up, settling after VDD | 1 us | 0.64 us | ss_cold | extracted |
-| model agreement | 15% | not built | | model |
-| calibration logic bench, reset test and flow | | not built | | |
+| model agreement, access time of the real-number model against the transistors | 15% | 2.0% | ss_hot (1.0% at tt) | model against extracted |
+| calibration logic bench around the model, failed checks | 0 | 0 of 1774 | tt | model and RTL |
+| reset test, outputs unknown after reset | 0 | 0 | tt | RTL |
+| routed calibration logic, worst setup and hold slack over slow and fast corners | 0 ns | 0.72 and 0.18 ns | tt | routed |
+| routed calibration logic, violations after detailed routing | 0 | 0 | tt | routed |
+| DAC step at the sense nodes that the model takes (own row) | 0.4 to 0.6 uA | 0.426 uA | tt | extracted |
+| comparator noise referred to a data-line current, estimate from .noise, stretch (own row) | 300 nA | 150 nA | tt (103 nA at ss_hot) | extracted |
 
 The drawn blocks' own rows, each in its own configuration on the extracted
 block at every corner, in the same run: the sense-node difference at the
@@ -78,8 +84,10 @@ strobe is at least 17.0 mV (fs_cold, limit 15 mV), the latch resolves 30 mV
 within 2.23 ns (ss_hot, limit 2.4 ns), and the drawn DAC's largest step error
 is 0.0005 LSB (ss_cold, limit 0.5 LSB). Their areas are 3157, 774 and
 2074 um2. The trim DAC's planted layout fault `interleave_slip` fails its LVS,
-and the start-up fault `startup_device_off`, planted in the DAC's schematic
-and layout alike, misses the start-up row, as they must.
+the start-up fault `startup_device_off`, planted in the DAC's schematic and
+layout alike, misses the start-up row, the logic fault `cal_fsm_done_not_reset`
+misses the reset row, and the circuit fault `dac_unit_length` moves the DAC
+step that the model takes to 1.85 uA, as they must.
 
 At the crossing corners (`make crossings` on commit 6fdafb3, doc/crossings.rst)
 every row holds except the DAC step from the calibration sweeps at ff_hot,
@@ -101,29 +109,32 @@ the machine busy. The plan's figures are estimates for one run.
 
 | Bench | Runs | Core-minutes | Plan, one run |
 |---|---|---|---|
-| column | 5 | 24.6 | 4 min |
-| access | 5 | 8.1 | 2 min |
-| weak_cell | 5 | 13.4 | 3 min |
-| calibration | 5 | 22.5 | 2 min |
-| offset | 94 | 81.6 | 0.7 min |
+| column | 5 | 22.7 | 4 min |
+| access | 5 | 7.7 | 2 min |
+| weak_cell | 5 | 12.1 | 3 min |
+| calibration | 5 | 20.6 | 2 min |
+| offset | 94 | 72.7 | 0.7 min |
 | dac_threshold | 1 | 0.9 | |
 | dac_codes | 30 | 0.8 | |
-| supply | 1 | 1.3 | 2 min |
-| startup | 5 | 5.8 | |
-| fault startup_device_off (startup) | 5 | 4.9 | |
-| sense_frontend, latch and dac_codes in the blocks' configurations | 15 | 1.9 | |
+| supply | 1 | 1.5 | 2 min |
+| startup | 5 | 6.3 | |
+| model | 5 | 8.6 | 3 min |
+| logic | 1 | 0.8 | 1 min |
+| flow | 1 | 1.2 | 4 min |
+| noise | 2 | 0.1 | |
+| faults startup_device_off, cal_fsm_done_not_reset and dac_unit_length | 7 | 8.2 | |
+| sense_frontend, latch and dac_codes in the blocks' configurations | 15 | 1.7 | |
 
-The whole CI run took 22.6 minutes on 8 cores and 155 CPU-minutes (the user
+The whole CI run took 24.9 minutes on 8 cores and 168 CPU-minutes (the user
 and system time of the run, which includes the build, pytest, DRC, LVS and
-extraction). Its benches' spans add up to 166 core-minutes, 6 over the 160
-that CI aims at with the drawn blocks extracted, while the CPU time is within
-it. Two other jobs shared the machine during the run. The offset bench took
-47 s of CPU a sample (17 s for the calibration run, 30 s for the search run),
-against 54 s in the CI run of commit 361577a, before the DAC was steered from
-the code. The extracted blocks hold more
-devices than their schematics (the front end 92 against 21, the latch 65
-against 50), because every drawn finger is a device of its own in the
-extraction.
+extraction), and its benches' spans add up to 166 core-minutes, within the 30
+minutes and 190 core-minutes that CI aims at with the model bench. No other
+job shared the machine. The offset bench's runs take about 47 s of CPU a
+sample (17 s for the calibration run, 30 s for the search run, CI run of
+commit c4fa34d), against 54 s in the CI run of commit 361577a, before the DAC
+was steered from the code. The extracted blocks hold more devices than their
+schematics (the front end 92 against 21, the latch 65 against 50), because
+every drawn finger is a device of its own in the extraction.
 
 ## Ports
 
@@ -406,7 +417,7 @@ On a fresh clone, with those tools installed:
 
 `make column` took 4.6 minutes on a fresh clone of commit c4fa34d, the build
 included. `.ci/run` installs the system packages, builds from source and runs
-`make test`, which takes about 23 minutes on 8 cores.
+`make test`, which takes about 25 minutes on 8 cores.
 
 ## Layout of the repository
 
