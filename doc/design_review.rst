@@ -427,7 +427,10 @@ name the run that made them.
        With the DAC steered from the code and drawn, the CI run of commit
        c4fa34d took 22.6 minutes and 155 CPU-minutes, with its benches'
        spans adding up to 166 core-minutes, and ``make column`` took 4.6
-       minutes on a fresh clone of that commit.
+       minutes on a fresh clone of that commit. With the model, logic, flow
+       and noise benches added, the CI run of commit 33bc133 took 24.9
+       minutes and 168 CPU-minutes, with its benches' spans adding up to 166
+       core-minutes.
 
 Review of steering from the code
 --------------------------------

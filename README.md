@@ -45,7 +45,8 @@ every bench, and the rest of the column (cells, precharge, write drivers and
 mux) from its schematic with estimated wire loads; the View column says
 "extracted" where the drawn blocks take part. The offset rows use fixed-seed
 mismatch samples at tt and ss_hot. Every configuration's run ended SIGNOFF
-PASS. The datasheet (doc/datasheet.rst) gives every row at every corner from
+PASS, and so did `signoff run --release` on each configuration of the same
+commit. The datasheet (doc/datasheet.rst) gives every row at every corner from
 the same run. The transistor figures equal those of the CI run of commit
 c4fa34d, before the model and the logic's benches were added.
 
