@@ -41,9 +41,15 @@ benches/include/loads.spice: scripts/make_loads.py measure/loads.py $(PORTS) $(V
 
 layout: $(GDS) $(PORTS)
 
+# The kit's PCell library writes each preprocessed module to TMPDIR under a fixed
+# name and deletes it after loading, so two KLayout runs that share TMPDIR (the
+# sign-off's fault copies build in parallel) can delete each other's module.
+# Every run gets a TMPDIR of its own.
 $(BUILD)/gds/%.gds: scripts/layout/%.py
 	@mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+	scratch=$$(mktemp -d) && \
+	    TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<; \
+	    status=$$?; rm -rf $$scratch; exit $$status
 
 $(BUILD)/gds/%.ports.json: $(BUILD)/gds/%.gds scripts/layout_ports.py
 	klayout -zz -r scripts/layout_ports.py -rd cell=$*
@@ -52,7 +58,9 @@ $(BUILD)/gds/%.ports.json: $(BUILD)/gds/%.gds scripts/layout_ports.py
 plots: $(GDS)
 	@mkdir -p doc/layout
 	@for cell in $(LAYOUTS); do \
-	    KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/plot_layout.py -rd cell=$$cell || exit 1; \
+	    scratch=$$(mktemp -d) && \
+	    TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/plot_layout.py -rd cell=$$cell; \
+	    status=$$?; rm -rf $$scratch; [ $$status -eq 0 ] || exit 1; \
 	done
 
 venv: $(VENV)/.installed

@@ -326,3 +326,16 @@ Model's decision moved with the absolute time
     settling in floating point, so at some absolute times settling began one
     time step late, and one code's flip offset moved by 0.0012 uA. The model
     now counts its steps from the SAE edge.
+
+Build
+-----
+
+A fault's layout build lost a PCell module
+    In the CI run of commit c84ca86 the build of the planted fault
+    dac_unit_length stopped in the kit's PCell library with a missing
+    via_stack_code module, while the start-up fault's copy built the same
+    layout at the same time. The library writes each preprocessed module to
+    TMPDIR under a fixed name and deletes it after loading, so the two KLayout
+    runs deleted each other's module. Every KLayout run of the Makefile now
+    gets a TMPDIR of its own, and three copies then built two layouts each at
+    the same time without error.
