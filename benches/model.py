@@ -13,9 +13,9 @@ from measure.benches import matching, trim_code  # noqa: E402
 from measure.dac import transfer  # noqa: E402
 from measure.model import (PARAMETER_FILE, PARAMETERS, access_error_pct, access_sequence,  # noqa: E402
                            cell_current_ua, development, front_end, front_end_run, latch_delays,
-                           latch_parameters, model_access, model_bench, parameters_include, printed_values,
+                           latch_parameters, model_access, model_bench, parameters_include,
                            read_model_log, transistor_access)
-from measure.run import END_OF_RUN, ROOT, column_deck, environment, ngspice, standard_cells  # noqa: E402
+from measure.run import END_OF_RUN, ROOT, column_deck, environment, ngspice, printed_values, standard_cells  # noqa: E402
 from measure.search_run import Phase, Sample, plan, thresholds  # noqa: E402
 from measure.trim import CODES, STEP_UA, ZERO_CODE  # noqa: E402
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import MeasureError, bit_errors, crossings, logic_level, read_wrdata, value_at  # noqa: E402
 from measure import stimulus  # noqa: E402
 from measure.benches import matching, trim_code  # noqa: E402
-from measure.run import ROOT, column_deck, device_sizes, environment, ngspice  # noqa: E402
+from measure.run import ROOT, column_deck, device_sizes, environment, ngspice, printed_values  # noqa: E402
 
 SIGMAS = 3
 WEAK_DEVICES = ("xax_q", "xax_qb", "xpd_q", "xpd_qb")
@@ -94,18 +94,6 @@ def alter_lines(cell, shifts, terms=TERMS):
 
 def parameter_name(cell, instance, term):
     return f"@{device(cell, instance)}[{term}]"
-
-
-def printed_values(text, names, source):
-    """Values of 'name = value' lines that ngspice printed, one for each name."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-        value = single_number(found, name, source, "printed value")
-        if not math.isfinite(value):
-            raise MeasureError(f"{source}: {name} is {value}")
-        values[name] = value
-    return values
 
 
 def check_applied(text, cell, shifts, source):

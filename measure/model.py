@@ -293,23 +293,6 @@ def cell_current_ua(values, vdd):
     return drawn + values["i(vblb)"] * 1e6
 
 
-def printed_values(text, names, source):
-    """Values of 'name = value' lines that ngspice printed, one for each name."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
-        if len(found) != 1:
-            raise MeasureError(f"{source}: expected one printed value of {name}, found {len(found)}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise MeasureError(f"{source}: {name} is {found[0]!r}, not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{source}: {name} is {value}")
-        values[name] = value
-    return values
-
-
 # model run
 
 # parameter of read_column_model and the figure that prints it

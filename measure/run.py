@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -96,3 +97,20 @@ def column_deck(title, header, netlist, stimulus_file, logic):
               "vddb vddb 0 {vdd}",
               f"xdut vdd 0 {word_lines} pre_b eq_b sel0 sel1 we din sae trim4 trim3 trim2 trim1 trim0 column_cal_done dout read_column"]
     return lines
+
+
+def printed_values(text, names, source):
+    """Values of 'name = value' lines that ngspice printed, one for each name."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise MeasureError(f"{source}: expected one printed value of {name}, found {len(found)}")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{source}: {name} is {found[0]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{source}: {name} is {value}")
+        values[name] = value
+    return values

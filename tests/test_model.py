@@ -7,10 +7,11 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, stimulus
+from measure.run import printed_values
 from measure.model import (PARAMETER_FILE, PARAMETERS, Development, ModelRun, access_error_pct,
                            access_sequence, cell_current_ua, development, front_end, front_end_run,
                            latch_delays, latch_parameters, model_access, model_bench, model_strobe_gain_kohm,
-                           parameters_include, printed_values, read_label, read_model_log, timed_reads,
+                           parameters_include, read_label, read_model_log, timed_reads,
                            transistor_access)
 
 ROOT = Path(__file__).resolve().parent.parent
