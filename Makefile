@@ -23,12 +23,15 @@ $(BUILD)/logic/cal_fsm.vvp: logic/cal_fsm.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) $(IVERILOG_FLAGS) -s cal_fsm -o $@ $<
 
-netlist: circuits/read_column.spice
+netlist: circuits/read_column.spice benches/include/read_column_dac_probe.spice
 
 # the netlist takes its wire estimates from the measurement package, which needs the venv,
 # and from the drawn blocks' pins
 circuits/read_column.spice: scripts/make_read_column.py measure/loads.py $(PORTS) $(VENV)/.installed
 	$(VENV)/bin/python scripts/make_read_column.py
+
+benches/include/read_column_dac_probe.spice: scripts/make_read_column.py measure/loads.py $(PORTS) $(VENV)/.installed
+	$(VENV)/bin/python scripts/make_read_column.py --dac-probe
 
 # the stimulus generator imports the measurement package, so it needs the venv
 stimulus: venv measure/stimulus.py scripts/make_stimulus.py

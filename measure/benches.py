@@ -287,8 +287,40 @@ def dac_codes_figures(folder, vdd):
     return figures, notes
 
 
+GATING_PHASE_S = 30e-9
+
+
+def dac_gating_figures(folder, vdd):
+    """Current that the trim DAC drives into SN and SNB at the end of each 30 ns phase.
+
+    The bench holds the column idle with SAE, PRE_B and EQ_B low, then raises
+    them; the first figure set is taken just before the edge, the second at the
+    end of the run.
+    """
+    names = ("i(v.xdut.vprobe_sn)", "i(v.xdut.vprobe_snb)", "v(xdut.sn)", "v(xdut.snb)", "v(sae)")
+    waves = read_wrdata(folder / "dac_gating.txt", required=names)
+    t = waves.time
+    end = float(t[-1])
+    if abs(end - 2 * GATING_PHASE_S) > 1e-12:
+        raise MeasureError(f"{waves.path} ends at {end:.6g} s, not at {2 * GATING_PHASE_S:.6g} s")
+    figures = {}
+    for phase, instant in (("sae_low", GATING_PHASE_S - 0.1e-9), ("sae_high", end)):
+        sae = logic_level(float(_at(waves, "v(sae)", instant)), vdd)
+        if sae != (phase == "sae_high"):
+            raise MeasureError(f"SAE is not {'high' if phase == 'sae_high' else 'low'} at {instant:.4g} s")
+        into_sn = float(_at(waves, "i(v.xdut.vprobe_sn)", instant)) * 1e6
+        into_snb = float(_at(waves, "i(v.xdut.vprobe_snb)", instant)) * 1e6
+        figures[f"{phase}_ua"] = abs(into_sn) + abs(into_snb)
+        figures[f"{phase}_sn_ua"] = into_sn
+        figures[f"{phase}_snb_ua"] = into_snb
+        figures[f"{phase}_sn_mv"] = float(_at(waves, "v(xdut.sn)", instant)) * 1e3
+        figures[f"{phase}_snb_mv"] = float(_at(waves, "v(xdut.snb)", instant)) * 1e3
+    return figures, []
+
+
 POST = {
     "column": column_figures,
+    "dac_gating": dac_gating_figures,
     "access": access_figures,
     "supply": supply_figures,
     "startup": startup_figures,

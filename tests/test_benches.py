@@ -3,7 +3,8 @@ import pytest
 
 from measure import MeasureError
 from measure import stimulus
-from measure.benches import STARTUP_BAND_V, matching, settled_since, startup_figures, trim_code
+from measure.benches import (STARTUP_BAND_V, dac_gating_figures, matching, settled_since, startup_figures,
+                             trim_code)
 from measure.wrdata import Waveforms
 
 VDD = 1.2
@@ -205,3 +206,54 @@ def test_startup_garbled_row_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="line 101 has a field"):
         startup_figures(tmp_path, VDD)
+
+
+def write_gating(folder, low_ua=(0.0, 0.0), high_ua=(3.4, 3.4), stop=60e-9, sae_rises=True):
+    t = np.linspace(0.0, stop, 601)
+    sense = t > 30.05e-9
+    sae = np.where(sense, VDD, 0.0) if sae_rises else np.zeros_like(t)
+    columns = {
+        "i(v.xdut.vprobe_sn)": np.where(sense, high_ua[0], low_ua[0]) * 1e-6,
+        "i(v.xdut.vprobe_snb)": np.where(sense, high_ua[1], low_ua[1]) * 1e-6,
+        "v(xdut.sn)": np.where(sense, 0.18, 0.0),
+        "v(xdut.snb)": np.where(sense, 0.18, 0.0),
+        "v(sae)": sae,
+    }
+    rows = [" ".join(["time", *columns])]
+    rows += [" ".join(f"{value:.9e}" for value in row) for row in zip(t, *columns.values())]
+    (folder / "dac_gating.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_gating_adds_the_magnitudes_of_both_sides(tmp_path):
+    write_gating(tmp_path, low_ua=(0.02, -0.01))
+    figures, _ = dac_gating_figures(tmp_path, VDD)
+    assert figures["sae_low_ua"] == pytest.approx(0.03)
+    assert figures["sae_low_sn_ua"] == pytest.approx(0.02)
+    assert figures["sae_high_ua"] == pytest.approx(6.8)
+    assert figures["sae_high_sn_mv"] == pytest.approx(180.0)
+
+
+def test_gating_ungated_dac_shows_its_current(tmp_path):
+    write_gating(tmp_path, low_ua=(3.41, 3.41))
+    figures, _ = dac_gating_figures(tmp_path, VDD)
+    assert figures["sae_low_ua"] == pytest.approx(6.82)
+
+
+def test_gating_sae_that_never_rises_fails(tmp_path):
+    write_gating(tmp_path, sae_rises=False)
+    with pytest.raises(MeasureError, match="SAE is not high"):
+        dac_gating_figures(tmp_path, VDD)
+
+
+def test_gating_short_run_fails(tmp_path):
+    write_gating(tmp_path, stop=50e-9)
+    with pytest.raises(MeasureError, match="ends at"):
+        dac_gating_figures(tmp_path, VDD)
+
+
+def test_gating_missing_vector_fails(tmp_path):
+    write_gating(tmp_path)
+    text = (tmp_path / "dac_gating.txt").read_text().replace("i(v.xdut.vprobe_snb)", "i(vother)")
+    (tmp_path / "dac_gating.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        dac_gating_figures(tmp_path, VDD)
