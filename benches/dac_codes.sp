@@ -4,6 +4,7 @@ dac_codes: differential current of every trim code into sense nodes held at thei
 .param vsense=0.2
 vdd vdd 0 {vdd}
 vcal_done cal_done 0 {vdd}
+vsae sae 0 {vdd}
 vcode code 0 0
 btrim4 trim4 0 v = {vdd} * floor((v(code) + 0.5) / 16)
 btrim3 trim3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
@@ -13,7 +14,7 @@ btrim0 trim0 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2
 vsn sn 0 {vsense}
 vsnb snb 0 {vsense}
 
-xdut sn snb trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac
+xdut sn snb sae trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac
 
 .control
 set wr_singlescale

@@ -155,7 +155,7 @@ class Bench:
             "xpre1 bl1 blb1 pre_b eq_b sel1 vdd 0 precharge",
             "xmux bl0 blb0 bl1 blb1 dl dlb sel0 sel1 we vdd 0 column_mux",
             "xfe dl dlb sn snb sae pre_b eq_b vbp vdd 0 sense_frontend",
-            "xdac sn snb trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac",
+            "xdac sn snb sae trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac",
             "xsa sn snb latch_sae dout vdd 0 strongarm_latch",
             "xload dout_b dout vddb 0 sg13g2_inv_1",
             "",
@@ -197,14 +197,14 @@ class Bench:
         """End-point step of the DAC after calibration, its outputs held at the sense nodes' level."""
         lines = self.head("model: DAC current of every code into sense nodes held at their strobe level",
                           drivers=False)
-        lines += ["vcal_done cal_done 0 {vdd}", "vcode code 0 0"]
+        lines += ["vcal_done cal_done 0 {vdd}", "vsae sae 0 {vdd}", "vcode code 0 0"]
         for bit in range(4, -1, -1):
             weight = 2 ** bit
             lines.append(f"btrim{bit} trim{bit} 0 v = {{vdd}} * (floor((v(code) + 0.5) / {weight})"
                          f" - 2 * floor((v(code) + 0.5) / {2 * weight}))")
         lines += [f"vsn sn 0 {level:.4f}",
                   f"vsnb snb 0 {level:.4f}",
-                  "xdut sn snb trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac",
+                  "xdut sn snb sae trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac",
                   ".control", "set wr_singlescale", "set wr_vecnames",
                   f"dc vcode 0 {CODES - 1} 1",
                   "wrdata dac.txt i(vsn) i(vsnb)",

@@ -45,7 +45,7 @@ xpre0 bl0 blb0 pre_b eq_b sel0 vdd 0 precharge
 xpre1 bl1 blb1 pre_b eq_b sel1 vdd 0 precharge
 xmux bl0 blb0 bl1 blb1 dl dlb sel0 sel1 we vdd 0 column_mux
 xfe dl dlb sn snb sae pre_b eq_b vbp vdd 0 sense_frontend
-xdac sn snb trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac
+xdac sn snb sae trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac
 xsa sn snb latch_sae dout vdd 0 strongarm_latch
 xload dout_b dout vddb 0 sg13g2_inv_1
 

@@ -15,7 +15,7 @@ xdrv_trim1 trim1 src_low vddb 0 sg13g2_buf_1
 xdrv_trim0 trim0 src_low vddb 0 sg13g2_buf_1
 xdrv_cal_done cal_done vddb vddb 0 sg13g2_buf_1
 xfe dl dlb sn snb sae pre_b eq_b vbp vdd 0 sense_frontend
-xdac sn snb trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac
+xdac sn snb sae trim4 trim3 trim2 trim1 trim0 cal_done vdd 0 trim_dac
 xsa sn snb sae dout vdd 0 strongarm_latch
 xload dout_b dout vddb 0 sg13g2_inv_1
 .ends bias_under_test

@@ -1,5 +1,5 @@
 * 5-bit offset-binary current trim across the sense nodes
-.subckt trim_dac SN SNB TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_DONE VDD VSS
+.subckt trim_dac SN SNB SAE TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL_DONE VDD VSS
 
 * unit reference
 * a threshold-difference loop: the short diode's higher threshold, less the
@@ -9,7 +9,7 @@ xref_pd VBD VBD VDD VDD sg13_lv_pmos w=1.8u l=3.3u ng=4  $ four unit fingers, so
 xref_pm VBN VBD VDD VDD sg13_lv_pmos w=1.8u l=3.3u ng=4  $ as xref_pd
 xref_nd VBN VBN VSS VSS sg13_lv_nmos w=4u l=0.13u  $ short channel for the high threshold, 4 um for 5 mV sigma
 xref_ns VBD VBN ref_s VSS sg13_lv_nmos w=8u l=2u  $ long channel for the low threshold
-xref_r ref_s VSS VSS rppd w=0.5u l=334u  $ 668 squares, about 0.9 uA
+xref_r ref_s VSS VSS rppd w=0.5u l=298u  $ 596 squares, about 1 uA, sets the step at the data lines to 0.5 uA
 xref_c VDD VBD cap_cmim w=10u l=10u  $ about 0.15 pF against the kick of a code change on the unit gates
 
 * start-up
@@ -31,21 +31,33 @@ xb2 t2 tb2 TRIM2 VDD VSS trim_dac_bit_buffer
 xb1 t1 tb1 TRIM1 VDD VSS trim_dac_bit_buffer
 xb0 t0 tb0 TRIM0 VDD VSS trim_dac_bit_buffer
 
-* steering, one cell per bit and one for the fixed unit on SNB
-* the code alone steers the units, held through the whole cycle, so no gate
-* edge meets the sense nodes during a comparison and each unit's current has
-* settled in the sinks by the strobe
+* steering, one cell per bit and one for the fixed unit on the SNB side
+* the code alone steers each unit to the SN side (out_a) or the SNB side (out_b),
+* held through the whole cycle, so no steering gate moves with SAE
 * switch width follows the bit's current, so every unit drain sits at one voltage
-xs4 u4 SN SNB t4 tb4 VDD trim_dac_steer width=4.8u
-xs3 u3 SN SNB t3 tb3 VDD trim_dac_steer width=2.4u
-xs2 u2 SN SNB t2 tb2 VDD trim_dac_steer width=1.2u
-xs1 u1 SN SNB t1 tb1 VDD trim_dac_steer width=0.6u
-xs0 u0 SN SNB t0 tb0 VDD trim_dac_steer width=0.3u
-xsf uf SN SNB VSS VDD VDD trim_dac_steer width=0.3u
-* one more unit on SNB while CAL_DONE is low, half a step toward zero, so the
-* search ends on the code nearest balance instead of the last code that reads
-* zero; parked on VSS after calibration
-xsh uh SNB VSS done_b CAL_DONE VDD trim_dac_steer width=0.3u
+xs4 u4 out_a out_b t4 tb4 VDD trim_dac_steer width=4.8u
+xs3 u3 out_a out_b t3 tb3 VDD trim_dac_steer width=2.4u
+xs2 u2 out_a out_b t2 tb2 VDD trim_dac_steer width=1.2u
+xs1 u1 out_a out_b t1 tb1 VDD trim_dac_steer width=0.6u
+xs0 u0 out_a out_b t0 tb0 VDD trim_dac_steer width=0.3u
+xsf uf out_a out_b VSS VDD VDD trim_dac_steer width=0.3u
+* one more unit on the SNB side while CAL_DONE is low, half a step toward zero,
+* so the search ends on the code nearest balance instead of the last code that
+* reads zero; parked on VSS after calibration
+xsh uh out_b VSS done_b CAL_DONE VDD trim_dac_steer width=0.3u
+
+* sense-enable gate
+* SAE moves both sides at once: high, out_a and out_b pass to SN and SNB; low,
+* they go to VSS and the sense nodes get leakage only. The units run on, and one
+* pair of gates serves every code, so their edges meet SN and SNB alike
+xsae_n1 sae_b SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum load on SAE
+xsae_p1 sae_b SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ twice the nmos for even edges
+xsae_n2 sae_d sae_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xsae_n1
+xsae_p2 sae_d sae_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ as xsae_p1
+xpass_a SN sae_d out_a VSS sg13_lv_nmos w=0.5u l=0.13u  $ one finger under the well: about 2 kOhm, whose drop the saturated steering switches take up
+xpass_b SNB sae_d out_b VSS sg13_lv_nmos w=0.5u l=0.13u  $ as xpass_a
+xdump_a out_a sae_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ as xpass_a; out_a rests a few tens of mV above VSS, as SN does
+xdump_b out_b sae_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ as xdump_a
 
 * unit sources
 xu4_0 u4 VBD VDD VDD trim_dac_unit

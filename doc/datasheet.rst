@@ -43,7 +43,8 @@ Ports
      - write enable and write data
    * - SAE
      - input
-     - sense enable; switches the clamp branches and fires the latch's strobe
+     - sense enable; switches the clamp branches and the trim DAC's outputs,
+       and fires the latch's strobe
    * - TRIM[4:0]
      - input
      - trim code, offset binary, 16 is zero

@@ -23,12 +23,15 @@ Plan review
        and the DAC drains cannot settle within the SAE window.
      - serious
      - The reference (4 uA), the quarter-size replica (12 uA), the DAC's own
-       reference (about 2 uA) and the 32 DAC units (8 uA) run continuously. VBP and VCLAMP are held by kit MIM
-       capacitors. SAE switches only branch currents: a PMOS switch in series
-       with each clamp source, and the DAC steering, which sends every unit to
-       VSS while SAE is low.
+       reference and its 33 units run continuously. VBP and VCLAMP are held by
+       kit MIM capacitors. SAE switches only branch currents: a PMOS switch in
+       series with each clamp source, and an NMOS pair on each of the DAC's two
+       summed outputs, which passes it to its sense node while SAE is high and
+       to VSS while SAE is low.
      - access prints ``vbp_deviation_mv`` and ``vclamp_deviation_mv`` at the
-       strobe at every corner; supply includes the continuous current.
+       strobe at every corner; supply includes the continuous current;
+       ``dac_gated_current`` holds the DAC's current into the sense nodes with
+       SAE low at every corner.
    * - DR2
      - The unselected pair floats during a read, and its half-selected cell
        pulls one bitline down.
@@ -245,9 +248,10 @@ was added.
      - A CAL_DONE edge inside an SAE pulse would switch the unit during a
        comparison.
      - low
-     - CAL_DONE changes at a rising CLK edge, 1.5 ns before SAE rises, and the
-       unit's enable is the NOR of the inverted SAE and CAL_DONE, so the unit
-       follows SAE within a cycle and CAL_DONE only between cycles.
+     - CAL_DONE changes at a rising CLK edge, 1.5 ns before SAE rises. The
+       unit's switches follow CAL_DONE alone, and its current reaches SNB only
+       through the DAC's SAE gate, so it follows SAE within a cycle and
+       CAL_DONE only between cycles.
      - column and calibration at every corner.
    * - H3
      - A bench that sets TRIM itself, with CAL_DONE low, would read with the
@@ -439,11 +443,13 @@ With the drawn trim_dac extracted in the column, the steering NANDs' gate
 edges at SAE reached the sense nodes through wiring that does not scale with
 the bit weight, and the search ended one LSB from the sweep's best (the DAC's
 failure in the design notes on failures). The units are therefore steered
-from the code alone, held through the whole cycle, with no SAE gating and no
-park switch. The search unit sits on SNB while CAL_DONE is low and on VSS
-after calibration. This drops SAE from the DAC's ports and changes the plan,
-which has SAE switch the DAC, so it was reviewed before it was built. No loop
-was added.
+from the code alone, held through the whole cycle, so no steering gate moves
+with SAE. The steered currents meet on two summed lines, out_a on the SN side
+and out_b on the SNB side, and SAE switches both lines at once through one
+NMOS pair each (DR1): to the sense node while SAE is high, to VSS while it is
+low. The search unit joins out_b while CAL_DONE is low and VSS after
+calibration. This changed the plan, which has SAE switch each unit's steering,
+so it was reviewed before it was built. No loop was added.
 
 .. list-table::
    :header-rows: 1
@@ -455,52 +461,46 @@ was added.
      - Fix
      - Covered by
    * - S1
-     - The units' current now flows into the sinks for the whole cycle and
-       has settled by the strobe, so each code moves the flip point further.
-       With 488 squares in the reference the step at the data lines rose from
-       0.45 to 0.64 uA at tt (schematic).
+     - The DAC's current reaches the sense nodes from the SAE edge, as a
+       read's does, instead of having settled in the sinks by then, so each
+       code moves the flip point less.
      - serious
-     - The reference resistor is 668 squares.
-     - ``dac_current_step``, ``dac_low_end`` and ``dac_high_end`` at tt
-       (0.503 uA, -8.13 and +7.45 uA), ``dac_step`` at every corner (0.45 to
-       0.53 uA), in the CI run of commit c4fa34d.
+     - The reference resistor is 596 squares, set on the drawn DAC extracted
+       in the column.
+     - ``dac_current_step``, ``dac_low_end`` and ``dac_high_end`` at tt,
+       ``dac_step`` at every corner.
    * - S2
-     - A code change now moves the sense nodes between strobes. The SAR
-       changes TRIM at the rising CLK edge, 1.5 ns before SAE, and a sense
-       node still settling at the strobe would make each decision depend on
-       the code before.
+     - The SAR changes TRIM at the rising CLK edge, 1.5 ns before SAE, and
+       the summed lines then carry the new code's currents to VSS. A line
+       still settling when SAE rises would make each decision depend on the
+       code before.
      - medium
      - None.
-     - ``calibration_code`` and ``calibration_cycles`` at every corner (0 LSB
-       and 6 cycles in the CI run of commit c4fa34d), and the column's reads
-       after calibration.
+     - ``calibration_code`` and ``calibration_cycles`` at every corner, and
+       the column's reads after calibration.
    * - S3
-     - Between reads the sense nodes rest slightly above VSS, each carrying
-       its share of the DAC's current into its sink.
+     - The gate edges of the pass and dump switches reach SN and SNB at every
+       SAE edge.
      - low
-     - None. The latch sees the same rest level on both inputs.
-     - the offset rows at tt and ss_hot.
+     - One pair of gates serves every code and both sides are drawn alike, so
+       the edges meet SN and SNB alike; a difference between the sides is a
+       fixed offset, which the trim takes out with the rest.
+     - ``calibration_code`` at every corner; the offset rows at tt and
+       ss_hot.
    * - S4
-     - The search unit is now on SNB for the whole search, not only while SAE
+     - The search unit is on out_b for the whole search, not only while SAE
        is high.
      - low
-     - None. Its shift of the zero code is unchanged.
+     - None. With SAE low it flows to VSS with the rest of the DAC.
      - ``dac_codes.search_shift_lsb``.
    * - S5
-     - Unequal wires on SN and SNB add to the amplifier's offset, and the
-       pin positions of the drawn blocks gave 55.4 and 52.7 um.
+     - Unequal wires on SN and SNB add to the amplifier's offset.
      - low
      - Each pair of wires between blocks is routed to the longer length.
      - pytest case of the wire lengths.
    * - S6
-     - The specification's supply row has the amplifier and DAC gated by the
-       sense enable. The DAC's units and reference now run in every phase of
-       the cycle. They did so before as well, when SAE parked the units on
-       VSS, so SAE never gated the DAC's supply current. What SAE gates is
-       the clamp branches, through which the read current reaches the sense
-       nodes, and the strobe.
+     - With SAE low the DAC drove 6.8 uA into SN and SNB at tt, against the
+       supply row's gating by the sense enable.
      - medium
-     - None. With the 668-square reference the DAC draws less than the
-       10.3 uA that it drew with the 488-square one.
-     - supply at tt: 107.4 uA, against 116.4 uA before the change (CI runs of
-       commits c4fa34d and 361577a).
+     - The SAE gate on the summed lines (DR1).
+     - ``dac_gated_current`` at every corner.

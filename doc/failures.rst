@@ -102,8 +102,27 @@ Step at the data lines too large once the code steered the DAC
     of 0.640 uA with the reference at 488 squares (schematic). At 624 squares
     it gave 0.491 uA on the schematic and 0.536 uA with the drawn DAC
     extracted, whose wiring adds to the current at the strobe. The reference
-    is 668 squares, which gives 0.503 uA extracted, with ends of -8.13 and
-    +7.45 uA.
+    was set to 668 squares, which gave 0.503 uA extracted, with ends of -8.13
+    and +7.45 uA.
+
+DAC not gated by the sense enable
+    Steered from the code alone, the DAC had no SAE input, and with SAE low it
+    still drove 3.41 uA into each of SN and SNB at tt, 6.58 to 7.37 uA
+    together over the five corners, into the always-on sinks (the dac_gating
+    bench on commit 1134bea, the column idle with the drawn blocks
+    extracted). The specification's supply row has the DAC gated by the sense
+    enable, and no bench measured it, because the supply row takes only the
+    average current. The steered currents now meet on two summed lines, and
+    SAE switches each line through an NMOS pass switch to its sense node and
+    an NMOS dump switch to VSS, so the units and the reference run on and the
+    sense nodes get leakage only: about 1 pA at tt. The steering gates still
+    follow the code alone, and one pair of gates serves every code, so no
+    edge that differs with the code reaches the sense nodes. The DAC's
+    current now starts at SAE, as a read's does, and at 668 squares the step
+    at the data lines fell to 0.387 uA at tt (schematic). 540 squares gave
+    0.552 uA with the drawn DAC extracted, and the reference is 596 squares,
+    which gives 0.497 uA and ends of -8.08 and +7.33 uA (dac_threshold at tt,
+    extracted).
 
 Reference current lost with the long NMOS in two fingers
     Drawing the reference's long NMOS (8 um by 2 um) as two 4 um fingers passed

@@ -282,7 +282,7 @@ def circuit(header, netlist, stimulus_file, logic):
             f"cw_dl dl 0 {wires['DL']:.6g}f",
             f"cw_dlb dlb 0 {wires['DLB']:.6g}f",
             "xfe dl dlb sn snb sae pre_b eq_b vbp vdd 0 sense_frontend",
-            "xdac sn snb trim4 trim3 trim2 trim1 trim0 column_cal_done vdd 0 trim_dac",
+            "xdac sn snb sae trim4 trim3 trim2 trim1 trim0 column_cal_done vdd 0 trim_dac",
             "xsa sn snb sae dout vdd 0 strongarm_latch",
             f"cw_sn sn 0 {wires['SN']:.6g}f",
             f"cw_snb snb 0 {wires['SNB']:.6g}f",

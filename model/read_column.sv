@@ -3,17 +3,17 @@
 // the defaults are the model bench's figures at tt; the bench passes each corner's own
 module read_column_model #(
     parameter real I_CELL_UA    = 20.9,
-    parameter real T_SETTLE_NS  = 0.063,
-    parameter real TAU_SN_NS    = 0.519,
-    parameter real R_T_KOHM     = 3.68,
-    parameter real K_DAC        = 1.19,
-    parameter real I_OFFSET_UA  = 1.19,
-    parameter real DAC_STEP_UA  = 0.426,
+    parameter real T_SETTLE_NS  = 0.059,
+    parameter real TAU_SN_NS    = 0.529,
+    parameter real R_T_KOHM     = 3.69,
+    parameter real K_DAC        = 1.04,
+    parameter real I_OFFSET_UA  = 0.93,
+    parameter real DAC_STEP_UA  = 0.475,
     parameter real T_STROBE_NS  = 0.715,
-    parameter real T_0_NS       = 0.488,
-    parameter real TAU_REGEN_NS = 0.0419,
+    parameter real T_0_NS       = 0.490,
+    parameter real TAU_REGEN_NS = 0.0421,
     parameter real V_REF_MV     = 1200.0,
-    parameter real OFFSET_MV    = -4.11
+    parameter real OFFSET_MV    = -4.10
 ) (
     input  logic [15:0] WL,
     input  logic        PRE_B,
@@ -41,7 +41,7 @@ module read_column_model #(
     trim_dac_model #(
         .STEP_UA(DAC_STEP_UA)
     ) dac (
-        .TRIM(TRIM), .CAL_DONE(CAL_DONE),
+        .SAE(SAE), .TRIM(TRIM), .CAL_DONE(CAL_DONE),
         .current_ua(dac_current_ua)
     );
 

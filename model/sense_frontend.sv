@@ -1,11 +1,11 @@
 `timescale 1ns/1ps
 
 module sense_frontend_model #(
-    parameter real T_SETTLE_NS  = 0.063,
-    parameter real TAU_SN_NS    = 0.519,
-    parameter real R_T_KOHM     = 3.68,
-    parameter real K_DAC        = 1.19,
-    parameter real I_OFFSET_UA  = 1.19,
+    parameter real T_SETTLE_NS  = 0.059,
+    parameter real TAU_SN_NS    = 0.529,
+    parameter real R_T_KOHM     = 3.69,
+    parameter real K_DAC        = 1.04,
+    parameter real I_OFFSET_UA  = 0.93,
     parameter real TIME_STEP_NS = 0.001
 ) (
     input  logic SAE,

@@ -2,10 +2,10 @@
 
 module strongarm_latch_model #(
     parameter real T_STROBE_NS  = 0.715,
-    parameter real T_0_NS       = 0.488,
-    parameter real TAU_REGEN_NS = 0.0419,
+    parameter real T_0_NS       = 0.490,
+    parameter real TAU_REGEN_NS = 0.0421,
     parameter real V_REF_MV     = 1200.0,
-    parameter real OFFSET_MV    = -4.11
+    parameter real OFFSET_MV    = -4.10
 ) (
     input  logic SAE,
     input  real  difference_mv,

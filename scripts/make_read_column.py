@@ -59,7 +59,7 @@ def netlist(dac_probe=False):
         "* mux and sense path",
         "xmux BL0 BLB0 BL1 BLB1 DL DLB SEL0 SEL1 WE VDD VSS column_mux",
         "xfe DL DLB SN SNB SAE PRE_B EQ_B VBP VDD VSS sense_frontend",
-        f"xdac {dac_out} " + " ".join(TRIM) + " CAL_DONE VDD VSS trim_dac",
+        f"xdac {dac_out} SAE " + " ".join(TRIM) + " CAL_DONE VDD VSS trim_dac",
         "xsa SN SNB SAE DOUT VDD VSS strongarm_latch",
     ]
     if dac_probe:

@@ -218,7 +218,7 @@ def steer_tile(y, line, trim, width):
     rails(TILE_X, TILE_X + TILE_RIGHT, y, [TILE_X, lx[1] + 1.55])
 
     # two switches on one U bar, the search unit's first one parks it on VSS
-    outs = ["VSS" if line == "uh" else "SN", "SNB"]
+    outs = ["VSS" if line == "uh" else "out_a", "out_b"]
     last_even = [switch(sx[j], y, width, line, out) for j, out in enumerate(outs)]
     wire(line, "Metal1", sx[0] + 0.07, y + 1.45, last_even[1], y + 1.65)
     via(sx[0] + 0.15, y + 1.55, "Metal1", "Metal3")
@@ -259,12 +259,91 @@ for y, (line, trim, width) in zip(tile_y, TILES):
     steer_tile(y, line, trim, width)
 row_end = TILE_X + TILE_RIGHT
 
-# output buses over the switches; the search unit's tile is the top one, above the end of SN
-for j, net in enumerate(["SN", "SNB"]):
+
+# sense-enable gate tile, on top of the steering tiles: SAE to sae_b to sae_d,
+# and on each side a pass switch to the sense node and a dump switch to VSS;
+# both sides are drawn alike, 5.1 um apart like the steering switches
+
+GATE_Y = TILE_H * (len(TILES) + 1)
+DUMP_X, PASS_X = 0.8, 2.0
+
+
+def nmos_switch(x, y, pad):
+    # one 0.5 um finger under the well, its gate run up to a pad at PAD_Y
+    n = Mos("nmos", 0.5, 0.13, x, y + N_Y)
+    box("GatPoly", x + 0.34, n.top, x + 0.47, y + PAD_Y + 0.1)
+    pad_x = x - 0.345 if pad == "L" else x + 1.155
+    box("GatPoly", min(pad_x, x + 0.34), y + PAD_Y - 0.1, max(pad_x, x + 0.47), y + PAD_Y + 0.1)
+    poly_contact(pad_x, y + PAD_Y)
+    via(pad_x, y + PAD_Y, "Metal1", "Metal2")
+    return n, pad_x
+
+
+def gate_tile(y):
+    lx = [TILE_X + LOGIC_X + SLOT * i for i in range(2)]
+    rails(TILE_X, TILE_X + TILE_RIGHT, y, [TILE_X, lx[1] + 1.55])
+    pads = {"sae_b": [], "sae_d": []}
+    for side, (internal, out) in enumerate((("out_a", "SN"), ("out_b", "SNB"))):
+        base = TILE_X + SWITCH_X[side]
+        dump, dump_pad = nmos_switch(base + DUMP_X, y, "L")
+        pas, pass_pad = nmos_switch(base + PASS_X, y, "R")
+        pads["sae_b"].append(dump_pad)
+        pads["sae_d"].append(pass_pad)
+        # dump source to the VSS rail
+        left, right = dump.diff(0)
+        wire("VSS", "Metal1", left, y, right, dump.top)
+        # the internal side joins the dump drain and the pass source over the actives
+        left = dump.diff(1)[0]
+        right = pas.diff(0)[1]
+        wire(internal, "Metal1", left, dump.y, dump.diff(1)[1], y + 1.7)
+        wire(internal, "Metal1", pas.diff(0)[0], pas.y, right, y + 1.7)
+        wire(internal, "Metal1", left, y + 1.5, right, y + 1.7)
+        # the internal line arrives on Metal5 and drops onto the dump drain
+        drop_x = (dump.diff(1)[0] + dump.diff(1)[1]) / 2
+        via(drop_x, y + 1.6, "Metal1", "Metal5")
+        # the sense node leaves the pass drain on Metal4, up to its pin at the tile's top
+        out_x = (pas.diff(1)[0] + pas.diff(1)[1]) / 2
+        wire(out, "Metal1", pas.diff(1)[0], pas.y, pas.diff(1)[1], pas.top)
+        via(out_x, y + 1.15, "Metal1", "Metal4")
+        wire(out, "Metal4", out_x - 0.145, y + 1.005, out_x + 0.145, y + TILE_H - 0.3)
+        label("Metal4", out_x, y + TILE_H - 0.45, out)
+        # Metal5 from the end of the steering tiles' bus to the drop
+        bus_x = base + BUS_OFFSET
+        bus_end = tile_y[-2 if side == 0 else -1] + 3.85
+        via(bus_x, bus_end, "Metal4", "Metal5")
+        wire(internal, "Metal5", min(bus_x, drop_x) - 0.19, bus_end - 0.19, max(bus_x, drop_x) + 0.19, bus_end + 0.19)
+        wire(internal, "Metal5", drop_x - 0.19, bus_end - 0.19, drop_x + 0.19, y + 1.79)
+
+    # SAE buffer as the code buffer: SAE to sae_b to sae_d
+    gate_slot(lx[0], y, "R", vss=[1], vdd=[1])
+    gate_slot(lx[1], y, "R", vss=[1], vdd=[1])
+    for net, x in (("sae_d", lx[0]), ("sae_b", lx[1])):
+        wire(net, "Metal1", x + 0.07, y + N_Y, x + 0.23, y + 3.4)
+    wire("sae_b", "Metal1", lx[0] + 1.155, y + PAD_Y - 0.15, lx[1] + 0.23, y + PAD_Y + 0.15)
+    label("Metal1", lx[1] + 1.155, y + PAD_Y, "SAE")
+
+    # sae_d on Metal2 at 3.3 um, sae_b on Metal3 at 2.8 um, so that the pads'
+    # Metal2 stubs cross the other net's track on another layer
+    via(lx[0] + 0.15, y + 3.3, "Metal1", "Metal2")
+    wire("sae_d", "Metal2", min(pads["sae_d"]) - 0.1, y + 3.2, lx[0] + 0.15, y + 3.4)
+    for x in pads["sae_d"]:
+        wire("sae_d", "Metal2", x - 0.1, y + PAD_Y, x + 0.1, y + 3.4)
+    via(lx[1] + 0.15, y + 2.8, "Metal1", "Metal3")
+    wire("sae_b", "Metal3", min(pads["sae_b"]) - 0.1, y + 2.7, lx[1] + 0.15, y + 2.9)
+    for x in pads["sae_b"]:
+        wire("sae_b", "Metal2", x - 0.1, y + PAD_Y, x + 0.1, y + 2.8)
+        via(x, y + 2.8, "Metal2", "Metal3")
+
+
+# output buses over the switches, each up to the end of its steering tiles; the
+# search unit's tile is the top one, above the end of out_a
+for j, net in enumerate(["out_a", "out_b"]):
     x = TILE_X + SWITCH_X[j] + BUS_OFFSET
-    end = tile_y[-2 if net == "SN" else -1] + 3.85
+    end = tile_y[-2 if j == 0 else -1] + 3.85
     wire(net, "Metal4", x - 0.2, tile_y[0] + 3.85, x + 0.2, end)
-    label("Metal4", x, end, net)
+
+gate_tile(GATE_Y)
+tile_y.append(GATE_Y)
 
 # supply straps at the right end of the rows, VSS from the reference's rail
 for net, x, rail_y, bottom in (("VDD", row_end - 1.0, 4.45, TILE_H), ("VSS", row_end - 0.3, 0.18, 0)):
@@ -279,10 +358,10 @@ wire("VDD", "Metal1", VDD_BAR[0], top_rail, TILE_X, top_rail + 0.4)
 wire("VDD", "Metal1", VDD_BAR[0], tap_low, VDD_BAR[1], top_rail + 0.4)
 
 
-# reference resistor, ten 33.4 um segments in series
+# reference resistor, ten 29.8 um segments in series
 
 SEGMENTS = 10
-SEGMENT_L = 33.4
+SEGMENT_L = 29.8
 RES_Y = 11.25
 segment_x = [-3.0 - 1.4 * i for i in range(SEGMENTS)]
 for x in segment_x:

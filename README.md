@@ -147,7 +147,7 @@ every drawn finger is a device of its own in the extraction.
 | EQ_B | input | equalize of the selected pair and the data lines, active low |
 | SEL[1:0] | input | column select, one-hot, active high; an unselected pair stays precharged |
 | WE, DIN | input | write enable and write data |
-| SAE | input | sense enable; switches the clamp branches |
+| SAE | input | sense enable; switches the clamp branches and the trim DAC's outputs, and fires the latch's strobe |
 | TRIM[4:0] | input | trim code, offset binary, 16 is zero |
 | CAL_DONE | input | from cal_fsm; while it is low the DAC adds half a step toward SNB, so that the search ends on the code nearest balance |
 | DOUT | output | read data, one when the cell holds one on its BL side; held until the next strobe |
@@ -206,9 +206,12 @@ access time at ss_hot and left the drawn column at 2.73 ns there.
 The DAC has 31 code units, a fixed unit on SNB that makes code 16 the zero,
 and a search unit that is on SNB while CAL_DONE is low and on VSS after it.
 The code alone steers the units, through one PMOS pair for each bit, and the
-steering holds through the whole cycle, so each unit's current has settled in
-the sinks by the strobe and no gate edge reaches the sense nodes during a
-comparison. The search unit moves every code half a step toward zero during calibration,
+steering holds through the whole cycle, so no steering gate moves with SAE.
+The steered currents meet on two summed lines, one for each sense node, and
+SAE switches both lines through one NMOS pair each: to the sense node while
+SAE is high, to VSS while it is low. The units and their reference run on, the
+sense nodes get leakage only between reads, and one pair of gates serves
+every code, so their edges meet SN and SNB alike. The search unit moves every code half a step toward zero during calibration,
 so the search ends on the code nearest balance instead of the last code that
 reads zero, and the residual offset after trim is centred on zero. Each unit
 is a 0.45 um by 3.3 um PMOS (1.5 um2), because units of a ninth of that area
@@ -219,7 +222,7 @@ The units have a reference of their own, because a VDD - V_SG reference loses
 about half its current at 1.08 V and slow thresholds. It is a self-biased loop
 in which a short-channel NMOS diode (high threshold) and a long-channel NMOS
 (low threshold) share one gate, and the difference of their gate-source
-voltages stands across a 668-square rppd resistor in the long device's source.
+voltages stands across a 596-square rppd resistor in the long device's source.
 A PMOS mirror of four unit fingers closes the loop, and the units copy its gate
 line. A start-up device pulls the gate line down while the loop sits at zero
 current, and a skewed inverter turns it off once the diode conducts. The
@@ -237,7 +240,7 @@ ns. Every parameter has a default, which is the model bench's figure at tt.
 | Module | Behaviour |
 |---|---|
 | column_array_model | 32 cells; a write stores DIN in the cell whose word line and column are selected while WE is high, and a read passes the selected cell's current I_cell to the data lines once PRE_B and EQ_B are high, positive when the cell holds one on its BL side |
-| trim_dac_model | I_dac = (code - 16) step, less half a step while CAL_DONE is low |
+| trim_dac_model | I_dac = (code - 16) step, less half a step while CAL_DONE is low; zero while SAE is low |
 | sense_frontend_model | zero while SAE is low; from t_settle after SAE and the word line rise, the difference approaches R_t (I_cell + k_dac I_dac + I_offset) with the time constant tau_sn |
 | strongarm_latch_model | strobes t_strobe after SAE rises, decides on the sign of the difference plus its own offset, and moves DOUT t_0 + tau_regen ln(v_ref / \|dv\|) after the strobe, with v_ref at VDD; DOUT holds until the next strobe |
 
@@ -260,8 +263,8 @@ The front end's test current is the cell's read current with both bitlines at
 0.6 VDD, so R_t and tau_sn are those of a nominal read. The latch alone reads
 up to about 4 mV of SN over SNB as zero, so its smaller difference is 10 mV and
 not 3 mV. The drawn latch goes on integrating the sense nodes for a few
-hundred ps after its strobe, while a read's difference still grows and the
-DAC's, whose current already flows in the sinks when SAE rises, has settled.
+hundred ps after its strobe, while a read's difference and the DAC's, which
+reach the sense nodes by different paths from the SAE edge, still grow.
 No difference at the strobe instant weighs the DAC as the latch does, so k_dac
 and I_offset come from flips with the latch deciding (Records, The DAC's
 transfer). k_dac comes out at 1.09 to 1.19, and I_offset, which also carries
@@ -337,6 +340,7 @@ waveforms of every bench come from one cycle definition in
 | dac_threshold | one search run | the test current at the data lines that flips DOUT at codes 0, 16 and 31, to 0.01 uA; the DAC's step and ends referred to the data lines |
 | dac_codes | two DC sweeps | the DAC alone, its outputs held at 0.2 V: the current of every code after calibration and with CAL_DONE low; step, ends, DNL and INL, also over 30 mismatch samples |
 | supply | one run with cal_fsm in d_cosim | average VDD current over ten back-to-back reads at 100 MHz |
+| dac_gating | one run | the whole column idle, 30 ns with SAE, PRE_B and EQ_B low, then 30 ns with them high, the DAC's outputs split from the sense nodes by 0 V sources (benches/include/read_column_dac_probe.spice): the DAC's current into SN and SNB at the end of each phase |
 | startup | one run | the bias lines and the DAC reference from a 10 us and a 100 ns supply ramp and from the reference's zero-current state |
 | logic | two Icarus runs, no corner | cal_fsm reset and released with CLK running and DECISION unknown: the TRIM and CAL_DONE bits that are unknown (x or z) at 17 points in and after reset (logic/tb/cal_fsm_reset_tb.sv); then cal_fsm on the real-number model at its tt parameters (logic/tb/cal_fsm_model_tb.sv): searches at amplifier offsets from -15 to +15 uA in 0.1 uA steps and at -50 and +50 uA, each against the model's exhaustive best code, and a reset at each of the first eight edges of a search; the failed checks |
 | flow | one run of the kit's ORFS flow, no corner (flow/run.sh) | cal_fsm synthesized, placed and routed on sg13g2_stdcell at 100 MHz: worst setup and hold slack at the slow and fast Liberty corners, and the violations left after detailed routing |
