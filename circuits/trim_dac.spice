@@ -47,9 +47,9 @@ xsf uf out_a out_b VSS VDD VDD trim_dac_steer width=0.3u
 xsh uh out_b VSS done_b CAL_DONE VDD trim_dac_steer width=0.3u
 
 * sense-enable gate
-* SAE moves both sides at once: high, out_a and out_b pass to SN and SNB; low,
-* they go to VSS and the sense nodes get leakage only. The units run on, and one
-* pair of gates serves every code, so their edges meet SN and SNB alike
+* the summed lines pass to SN and SNB while SAE is high and go to VSS while it
+* is low, so the units run on and the sense nodes see only leakage between reads
+* one pair of gates serves every code, so their edges meet SN and SNB alike
 xsae_n1 sae_b SAE VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum load on SAE
 xsae_p1 sae_b SAE VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ twice the nmos for even edges
 xsae_n2 sae_d sae_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ as xsae_n1

@@ -260,9 +260,9 @@ for y, (line, trim, width) in zip(tile_y, TILES):
 row_end = TILE_X + TILE_RIGHT
 
 
-# sense-enable gate tile, on top of the steering tiles: SAE to sae_b to sae_d,
-# and on each side a pass switch to the sense node and a dump switch to VSS;
-# both sides are drawn alike, 5.1 um apart like the steering switches
+# sense-enable gate tile on top of the steering tiles
+# each side has a pass switch to its sense node and a dump switch to VSS, drawn
+# alike and 5.1 um apart as the steering switches are
 
 GATE_Y = TILE_H * (len(TILES) + 1)
 DUMP_X, PASS_X = 0.8, 2.0
@@ -314,7 +314,7 @@ def gate_tile(y):
         wire(internal, "Metal5", min(bus_x, drop_x) - 0.19, bus_end - 0.19, max(bus_x, drop_x) + 0.19, bus_end + 0.19)
         wire(internal, "Metal5", drop_x - 0.19, bus_end - 0.19, drop_x + 0.19, y + 1.79)
 
-    # SAE buffer as the code buffer: SAE to sae_b to sae_d
+    # SAE buffer, drawn as the code buffer
     gate_slot(lx[0], y, "R", vss=[1], vdd=[1])
     gate_slot(lx[1], y, "R", vss=[1], vdd=[1])
     for net, x in (("sae_d", lx[0]), ("sae_b", lx[1])):
