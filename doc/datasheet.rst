@@ -123,7 +123,7 @@ Results
 Every row of the specification and each of the project's own rows, at the
 five corners of the specification: tt (1.20 V, 27 C), ss_cold (1.08 V,
 -20 C), ss_hot (1.08 V, 100 C), sf_cold (1.08 V, -20 C) and fs_cold (1.32 V,
--20 C), from the CI run of commit 33bc133 (``signoff run`` on each
+-20 C), from the CI run of commit daff6ed (``signoff run`` on each
 configuration in signoff/). A row that runs at fewer corners is blank
 elsewhere. Rows with mismatch samples give the worst sample, or the range of
 the samples where the row bounds both sides or none, and the sigma and mean
@@ -166,7 +166,7 @@ ngspice's devices are silent in a transient run and it has no periodic noise
 analysis, so the comparator's input-referred noise is an estimate from
 ``.noise`` at the operating point just before the strobe, integrated from
 1 kHz to 2 GHz and referred to a data-line current through the settled
-transimpedance: 150 nA rms at tt and 103 nA rms at ss_hot (the noise
+transimpedance: 150 nA rms at tt and 102 nA rms at ss_hot (the noise
 bench in the same run). The estimate leaves out the latch's own noise during
 its decision. The bench and its choices are described in the design note on
 comparator noise.
@@ -210,7 +210,7 @@ Layout
      - input pair in two rows of ABBA fingers with dummies; cross-coupled
        pairs mirrored
    * - trim_dac
-     - 2074 um2
+     - 2128 um2
      - units interleaved so that every bit shares the array's centroid, with
        dummies at both ends
 

@@ -202,7 +202,8 @@ start-up device that stays off in operation (0.1 nA or less).
      - the printed row ``dac_gain_mismatch``, 3.8% at tt with the 488-square
        reference and 1.5 um2 units (CI run of commit 33c539f), 3.5% with the
        668-square reference and the drawn DAC extracted (CI run of commit
-       c4fa34d).
+       c4fa34d), 3.3% with the DAC gated by SAE and a 596-square reference
+       (CI run of commit daff6ed).
    * - D4
      - The README still showed the DAC step before the change.
      - low
@@ -373,8 +374,9 @@ name the run that made them.
        tt and ss_hot): 1.52 and 0.85 uA in the CI run of commit 551212a,
        1.43 uA over the 64 tt samples. With the two-pair strobe chain and the
        drawn front end and latch extracted, 1.27 and 0.76 uA in the CI run of
-       commit 33c539f, and with the drawn DAC extracted as well, 1.20 and
-       0.79 uA in the CI run of commit c4fa34d.
+       commit 33c539f, with the drawn DAC extracted as well, 1.20 and
+       0.79 uA in the CI run of commit c4fa34d, and with the DAC gated by
+       SAE, 1.38 and 0.82 uA in the CI run of commit daff6ed.
    * - M2
      - The DAC step and ends come from the flip points of two sweeps, not from
        currents.
@@ -387,8 +389,10 @@ name the run that made them.
        extracted (ends -8.36 and +7.15 uA, CI run of commit 502e9d8) and
        0.450 uA with its schematic (ends -7.43 and +6.52 uA, CI run of commit
        33c539f). With the DAC steered from the code and a 668-square
-       reference, the extracted DAC gives 0.503 uA, with ends of -8.13 and
-       +7.45 uA (CI run of commit c4fa34d).
+       reference, the extracted DAC gave 0.503 uA, with ends of -8.13 and
+       +7.45 uA (CI run of commit c4fa34d). With the DAC gated by SAE and a
+       596-square reference, it gives 0.497 uA, with ends of -8.08 and
+       +7.33 uA (CI run of commit daff6ed).
      - the project's own rows ``dac_current_step``, ``dac_low_end`` and
        ``dac_high_end`` at tt; ``dac_step`` (0.4 to 0.6 uA at every corner)
        stays.
@@ -399,9 +403,9 @@ name the run that made them.
        30 mismatch samples at tt. It found step errors of up to 1.06 LSB with
        the drawn DAC's units of 0.15 um by 1.1 um, which are now 0.45 um by
        3.3 um.
-     - the printed rows ``dac_gain_mismatch`` (3.5% sigma/mean of the step,
-       CI run of commit c4fa34d), ``dac_low_end_mismatch`` (-7.3 to
-       -6.3 uA) and ``dac_high_end_mismatch`` (+5.9 to +6.8 uA).
+     - the printed rows ``dac_gain_mismatch`` (3.3% sigma/mean of the step,
+       CI run of commit daff6ed), ``dac_low_end_mismatch`` (-8.2 to
+       -7.1 uA) and ``dac_high_end_mismatch`` (+6.7 to +7.6 uA).
    * - M4
      - The residual after trim is one-sided, because the SAR search always
        ends on one side of zero.
@@ -412,7 +416,8 @@ name the run that made them.
        at ss_hot, against +0.22 and +0.20 uA before, and a residual of at most
        0.44 uA over the 64 tt samples (CI run of commit 33c539f). With the
        DAC steered from the code and extracted, +0.02 and -0.02 uA, and at
-       most 0.31 uA (CI run of commit c4fa34d).
+       most 0.31 uA (CI run of commit c4fa34d). With the DAC gated by SAE,
+       +0.03 and -0.01 uA, and at most 0.56 uA (CI run of commit daff6ed).
    * - T1
      - CI took 52 to 68 minutes on 8 cores (397 core-minutes), so a 2-core
        machine would not finish within CI's 120 minutes.
@@ -434,7 +439,10 @@ name the run that made them.
        minutes on a fresh clone of that commit. With the model, logic, flow
        and noise benches added, the CI run of commit 33bc133 took 24.9
        minutes and 168 CPU-minutes, with its benches' spans adding up to 166
-       core-minutes.
+       core-minutes. The CI run of commit daff6ed, with the DAC gated by SAE,
+       took 38.2 minutes and 262 CPU-minutes, over the budget, on a machine
+       that ran the same bench of the earlier commit about a quarter slower
+       (README, run times).
 
 Review of steering from the code
 --------------------------------

@@ -29,7 +29,7 @@ transimpedance at 1 kHz.
 
 The upper end of the band is 1/(2T) for a development time T of 0.25 ns, the
 budget at tt in Read column architecture, section Budgets. In the CI run of
-commit c4fa34d the access bench develops for 0.30 ns at tt and 0.66 ns at
+commit daff6ed the access bench develops for 0.30 ns at tt and 0.66 ns at
 ss_hot, so the band is wider than a read's at both corners and the estimate
 errs high. The front end's own pole lies well inside the band, which makes the
 upper end a minor choice (2.5 GHz would add 1.6%). Noise slower than 1 kHz
@@ -40,9 +40,10 @@ of the trimmed offset rather than as noise of one decision. The part up to
 Results
 -------
 
-``make noise`` on commit 7d80443 on 2026-12-26 (``signoff sim
+``make noise`` on commit ad4643b on 2026-12-26 (``signoff sim
 signoff/read_column.toml noise --corner tt,ss_hot --out build/noise``), about
-5 s for both corners.
+5 s for both corners. The CI run of commit daff6ed, whose circuits are the
+same, printed the same noise_na.
 
 .. list-table::
    :header-rows: 1
@@ -51,33 +52,35 @@ signoff/read_column.toml noise --corner tt,ss_hot --out build/noise``), about
      - tt
      - ss_hot
    * - output noise of SN less SNB, 1 kHz to 2 GHz
-     - 562 uV rms
+     - 563 uV rms
      - 760 uV rms
    * - transimpedance from DLB at 1 kHz
-     - 3.75 kOhm
-     - 7.40 kOhm
+     - 3.76 kOhm
+     - 7.45 kOhm
    * - transimpedance -3 dB frequency
-     - 336 MHz
-     - 184 MHz
+     - 331 MHz
+     - 179 MHz
    * - input-referred noise (noise_na)
      - 150 nA rms
-     - 103 nA rms
+     - 102 nA rms
    * - of which from 1 kHz to 1 MHz
      - 17 nA rms
      - 14 nA rms
    * - SN and SNB at the operating point
-     - 0.173 V
-     - 0.233 V
+     - 0.175 V
+     - 0.236 V
 
 The estimate is half of the 0.3 uA budget of Read column architecture (section
 Budgets) at tt and 34% of it at ss_hot, where the transimpedance doubles and
 the output noise rises by 35%. It is also below the residual offset after
-trim, which reaches 0.31 uA in the CI run of commit c4fa34d. The stretch row
+trim, which reaches 0.44 uA over the 30 tt samples in the CI run of commit
+daff6ed. The stretch row
 comparator_noise prints the figure in CI at both corners and gates nothing.
 
-A run of the same deck on the schematics at tt (``--schematic``), with one
-point a summary in its noise analysis so that ngspice lists every device,
-put 46% of the output noise power in the two PMOS loads, 26% in the triode
+A run of the same deck on the schematics at tt (``--schematic``) on commit
+7d80443, before the DAC was gated by SAE, with one point a summary in its
+noise analysis so that ngspice lists every device, put 46% of the output noise
+power in the two PMOS loads, 26% in the triode
 sinks, 12% in the clamps and 11% in the DAC. The branch switches, the mux and
 the latch in reset add 4% together.
 
@@ -86,9 +89,9 @@ Limits of the estimate
 
 The operating point is the settled one. At the strobe the sense nodes have not
 settled, and they sit higher than here (0.21 V at tt in the access bench of
-commit c4fa34d). The signal of a read has not settled either. In the front
-end's own bench of commit c4fa34d, 9 uA gives 23.9 mV at the strobe at tt and
-41.4 mV at ss_hot, 71% and 62% of the settled transimpedance above. Referred
+the CI run of commit daff6ed). The signal of a read has not settled either. In
+the front end's own bench of the same run, 9 uA gives 24.0 mV at the strobe at
+tt and 41.4 mV at ss_hot, 71% and 62% of the settled transimpedance above. Referred
 through the signal at the strobe, the estimate becomes about 0.21 uA at tt and
 0.17 uA at ss_hot. That is an upper bound, because the noise at the strobe has
 not reached its settled level either.

@@ -36,7 +36,7 @@ the column simulates them from their extracted netlists (see Layout).
 
 ## Results
 
-Every figure below is from `.ci/run` on a fresh clone of commit 33bc133, on
+Every figure below is from `.ci/run` on a fresh clone of commit daff6ed, on
 2026-12-26 (`signoff run` on each configuration in signoff/), at the five corners of the
 specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
 100 C), sf_cold (1.08 V, -20 C) and fs_cold (1.32 V, -20 C). The sense front
@@ -45,10 +45,8 @@ every bench, and the rest of the column (cells, precharge, write drivers and
 mux) from its schematic with estimated wire loads; the View column says
 "extracted" where the drawn blocks take part. The offset rows use fixed-seed
 mismatch samples at tt and ss_hot. Every configuration's run ended SIGNOFF
-PASS, and so did `signoff run --release` on each configuration of the same
-commit. The datasheet (doc/datasheet.rst) gives every row at every corner from
-the same run. The transistor figures equal those of the CI run of commit
-c4fa34d, before the model and the logic's benches were added.
+PASS. The datasheet (doc/datasheet.rst) gives every row at every corner from
+the same run.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -59,48 +57,49 @@ c4fa34d, before the model and the logic's benches were added.
 | bitline differential at the strobe | 200 mV | 88 mV | fs_cold | extracted |
 | calibration cycles | 20 | 6 | every corner | extracted |
 | calibration code against the exhaustive sweep | 1 LSB | 0 LSB | every corner | extracted |
-| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.31 uA | tt and ss_hot | extracted |
-| residual offset, 64 samples at tt, stretch | 1 uA | 0.31 uA | tt | extracted |
-| offset before trim, printed only | none | 2.8 uA | tt | extracted |
-| sigma of the offset before trim, 30 samples (the project's own row) | 1.6 uA | 1.20 uA | tt (0.79 uA at ss_hot) | extracted |
-| signed mean of the residual, 30 samples, printed only | none | +0.02 uA | tt (-0.02 uA at ss_hot) | extracted |
-| shift of the first comparison after 1 us idle, printed only | none | -0.31 to +0.50 uA | tt and ss_hot | extracted |
-| supply current, back-to-back reads at 100 MHz | 120 uA | 107.4 uA | tt | extracted |
-| trim DAC step from the sweeps' flip points (own row) | 0.4 to 0.6 uA | 0.45 to 0.53 uA | 0.45 at ss_cold and sf_cold | extracted |
-| trim DAC step at the data lines, codes 0 and 31 (own row) | 0.48 to 0.52 uA | 0.503 uA | tt | extracted |
-| trim DAC ends against code 16 at the data lines (own rows) | -8.0 and +7.5 uA within one step | -8.13 and +7.45 uA | tt | extracted |
-| DAC step spread over mismatch at the sense nodes, printed only | none | 3.5% (sigma/mean) | tt | extracted |
-| bias start-up, settling after VDD | 1 us | 0.64 us | ss_cold | extracted |
-| model agreement, access time of the real-number model against the transistors | 15% | 2.0% | ss_hot (1.0% at tt) | model against extracted |
-| calibration logic bench around the model, failed checks | 0 | 0 of 1774 | tt | model and RTL |
+| residual offset, 30 samples at tt and ss_hot | 2 uA | 0.44 uA | tt (0.31 uA at ss_hot) | extracted |
+| residual offset, 64 samples at tt, stretch | 1 uA | 0.56 uA | tt | extracted |
+| offset before trim, printed only | none | 3.3 uA | tt | extracted |
+| sigma of the offset before trim, 30 samples (the project's own row) | 1.6 uA | 1.38 uA | tt (0.82 uA at ss_hot) | extracted |
+| signed mean of the residual, 30 samples, printed only | none | +0.03 uA | tt (-0.01 uA at ss_hot) | extracted |
+| shift of the first comparison after 1 us idle, printed only | none | -0.50 to +0.31 uA | tt and ss_hot | extracted |
+| supply current, back-to-back reads at 100 MHz | 120 uA | 109.8 uA | tt | extracted |
+| trim DAC current into SN and SNB with SAE low, idle column (own row) | 0.05 uA | 3.1 pA | ss_hot | extracted |
+| trim DAC step from the sweeps' flip points (own row) | 0.4 to 0.6 uA | 0.45 to 0.53 uA | 0.45 at ss_hot | extracted |
+| trim DAC step at the data lines, codes 0 and 31 (own row) | 0.48 to 0.52 uA | 0.497 uA | tt | extracted |
+| trim DAC ends against code 16 at the data lines (own rows) | -8.0 and +7.5 uA within one step | -8.08 and +7.33 uA | tt | extracted |
+| DAC step spread over mismatch at the sense nodes, printed only | none | 3.3% (sigma/mean) | tt | extracted |
+| bias start-up, settling after VDD | 1 us | 0.60 us | ss_cold | extracted |
+| model agreement, access time of the real-number model against the transistors | 15% | 1.6% | ss_hot (1.2% at tt) | model against extracted |
+| calibration logic bench around the model, failed checks | 0 | 0 of 1778 | tt | model and RTL |
 | reset test, outputs unknown after reset | 0 | 0 | tt | RTL |
 | routed calibration logic, worst setup and hold slack over slow and fast corners | 0 ns | 0.72 and 0.18 ns | tt | routed |
 | routed calibration logic, violations after detailed routing | 0 | 0 | tt | routed |
-| DAC step at the sense nodes that the model takes (own row) | 0.4 to 0.6 uA | 0.426 uA | tt | extracted |
-| comparator noise referred to a data-line current, estimate from .noise, stretch (own row) | 300 nA | 150 nA | tt (103 nA at ss_hot) | extracted |
+| DAC step at the sense nodes that the model takes (own row) | 0.4 to 0.6 uA | 0.475 uA | tt | extracted |
+| comparator noise referred to a data-line current, estimate from .noise, stretch (own row) | 300 nA | 150 nA | tt (102 nA at ss_hot) | extracted |
 
 The drawn blocks' own rows, each in its own configuration on the extracted
 block at every corner, in the same run: the sense-node difference at the
-strobe is at least 17.0 mV (fs_cold, limit 15 mV), the latch resolves 30 mV
+strobe is at least 17.1 mV (fs_cold, limit 15 mV), the latch resolves 30 mV
 within 2.23 ns (ss_hot, limit 2.4 ns), and the drawn DAC's largest step error
 is 0.0005 LSB (ss_cold, limit 0.5 LSB). Their areas are 3157, 774 and
-2074 um2. The trim DAC's planted layout fault `interleave_slip` fails its LVS,
+2128 um2. The trim DAC's planted layout fault `interleave_slip` fails its LVS,
 the start-up fault `startup_device_off`, planted in the DAC's schematic and
 layout alike, misses the start-up row, the logic fault `cal_fsm_done_not_reset`
 misses the reset row, and the circuit fault `dac_unit_length` moves the DAC
-step that the model takes to 1.85 uA, as they must.
+step that the model takes to 2.08 uA, as they must.
 
-At the crossing corners (`make crossings` on commit 6fdafb3, doc/crossings.rst)
+At the crossing corners (the crossings run of commit ad4643b, doc/crossings.rst)
 every row holds except the DAC step from the calibration sweeps at ff_hot,
-0.37 uA against 0.4 uA, where the DAC's own step falls to 0.38 uA. It stands
+0.385 uA against 0.4 uA, where the DAC's own step falls to 0.422 uA. It stands
 in `signoff/pending`.
 
-Over the 64 tt samples the signed offset before trim has a sigma of 1.20 uA
-(-2.2 to +2.8 uA) and the SAR codes run from 11 to 22. The residual after trim
-lies within +-0.31 uA, centred on zero by the search's half step. Over 30
-mismatch samples the DAC's own ends at the sense nodes run from -7.3 to
--6.3 uA and from +5.9 to +6.8 uA. Referred to the data lines the step is
-0.503 uA at tt, against the DAC's own 0.426 uA at the sense nodes.
+Over the 64 tt samples the signed offset before trim has a sigma of 1.24 uA
+(-3.3 to +3.7 uA) and the SAR codes run from 9 to 24. The residual after trim
+lies within -0.44 and +0.56 uA, centred on zero by the search's half step. Over
+30 mismatch samples the DAC's own ends at the sense nodes run from -8.2 to
+-7.1 uA and from +6.7 to +7.6 uA. Referred to the data lines the step is
+0.497 uA at tt, against the DAC's own 0.475 uA at the sense nodes.
 
 ### Bench run times
 
@@ -110,32 +109,40 @@ the machine busy. The plan's figures are estimates for one run.
 
 | Bench | Runs | Core-minutes | Plan, one run |
 |---|---|---|---|
-| column | 5 | 22.7 | 4 min |
-| access | 5 | 7.7 | 2 min |
-| weak_cell | 5 | 12.1 | 3 min |
-| calibration | 5 | 20.6 | 2 min |
-| offset | 94 | 72.7 | 0.7 min |
-| dac_threshold | 1 | 0.9 | |
-| dac_codes | 30 | 0.8 | |
-| supply | 1 | 1.5 | 2 min |
-| startup | 5 | 6.3 | |
-| model | 5 | 8.6 | 3 min |
-| logic | 1 | 0.8 | 1 min |
-| flow | 1 | 1.2 | 4 min |
+| column | 5 | 35.8 | 4 min |
+| access | 5 | 12.5 | 2 min |
+| weak_cell | 5 | 19.6 | 3 min |
+| calibration | 5 | 35.6 | 2 min |
+| offset | 94 | 111.0 | 0.7 min |
+| dac_threshold | 1 | 1.3 | |
+| dac_codes | 30 | 1.4 | |
+| dac_gating | 5 | 0.9 | |
+| supply | 1 | 2.1 | 2 min |
+| startup | 5 | 8.9 | |
+| model | 5 | 12.7 | 3 min |
+| logic | 1 | 0.9 | 1 min |
+| flow | 1 | 1.5 | 4 min |
 | noise | 2 | 0.1 | |
-| faults startup_device_off, cal_fsm_done_not_reset and dac_unit_length | 7 | 8.2 | |
-| sense_frontend, latch and dac_codes in the blocks' configurations | 15 | 1.7 | |
+| faults startup_device_off, cal_fsm_done_not_reset and dac_unit_length | 13 | 12.2 | |
+| sense_frontend, latch and dac_codes in the blocks' configurations | 29 | 3.3 | |
 
-The whole CI run took 24.9 minutes on 8 cores and 168 CPU-minutes (the user
+The whole CI run took 38.2 minutes on 8 cores and 262 CPU-minutes (the user
 and system time of the run, which includes the build, pytest, DRC, LVS and
-extraction), and its benches' spans add up to 166 core-minutes, within the 30
-minutes and 190 core-minutes that CI aims at with the model bench. No other
-job shared the machine. The offset bench's runs take about 47 s of CPU a
-sample (17 s for the calibration run, 30 s for the search run, CI run of
-commit c4fa34d), against 54 s in the CI run of commit 361577a, before the DAC
-was steered from the code. The extracted blocks hold more devices than their
-schematics (the front end 92 against 21, the latch 65 against 50), because
-every drawn finger is a device of its own in the extraction.
+extraction), and its benches' spans add up to 260 core-minutes. That is over
+the 30 minutes and 190 core-minutes that CI aims at, and on a machine of 2
+cores at the same speed the run would take about 130 minutes, over CI's
+120-minute stop. Most of the rise from the CI run of commit 33bc133 (24.9
+minutes, 168 CPU-minutes) comes from the machine. On the machine of this run,
+dac_threshold's search at tt took 67.5 s of CPU on commit 1134bea, before the
+DAC's gate, and 69.9 s with it, where the CI run of commit 33bc133 gave that
+bench 0.9 core-minutes (54 s). The gate adds its part in the benches that
+switch SAE. Six offset samples at tt took 20.5 to 22.8 s for the calibration
+run and 35.8 to 42.5 s for the search run before the gate, and 21.9 to 30.3 s
+and 39.6 to 45.5 s with it, on the same machine in the same hour. No other
+job shared the machine during the CI run. The extracted blocks hold more
+devices than their schematics (the front end 92 against 21, the latch 65
+against 50), because every drawn finger is a device of its own in the
+extraction.
 
 ## Ports
 
@@ -226,8 +233,8 @@ voltages stands across a 596-square rppd resistor in the long device's source.
 A PMOS mirror of four unit fingers closes the loop, and the units copy its gate
 line. A start-up device pulls the gate line down while the loop sits at zero
 current, and a skewed inverter turns it off once the diode conducts. The
-resistor sets a step of 0.43 uA at the sense nodes at tt, which is 0.50 uA
-referred to the data lines, where the rows set it (CI run of commit c4fa34d).
+resistor sets a step of 0.475 uA at the sense nodes at tt, which is 0.497 uA
+referred to the data lines, where the rows set it (CI run of commit daff6ed).
 
 ### Real-number model
 
@@ -271,24 +278,21 @@ transfer). k_dac comes out at 1.09 to 1.19, and I_offset, which also carries
 the latch offset's referral, at 0.49 to 1.19 uA (`make records` on commit
 d518530).
 
-In the model bench at each of the five corners (`signoff sim
-signoff/read_column.toml model --corner C` on commit d518530), the model's
-worst access time was within 0.8 to 2.0% of the transistors' (1.333 against
-1.347 ns at tt, 2.167 against 2.211 ns at ss_hot, 1.072 against 1.086 ns at
-fs_cold), and each corner took 83 to 97 s of CPU time, 51 to 62 s of it in the
-transistor run and 21 to 26 s in the flip search. The transistors' reads of
-one are 30 to 73 ps faster than their reads of zero, as the latch's own edges
-are, and the model's single t_0 falls between them. The model's SAR code
-equalled the transistors' at tt, sf_cold and fs_cold, and was one above at
-ss_hot and one below at ss_cold, where the search's flip at code 16 is 0.33 uA
-above and 0.10 uA below dac_threshold's. The model's step at the data lines
-(dac_referred_step_ua) is 0.506 uA at tt, against 0.503 uA from
-dac_threshold, and 0.465 to 0.530 uA over the corners, within 1.2% of
-dac_threshold's at each. The DAC step that the model takes at the sense nodes,
-0.426 uA at tt, is held to 0.4 to 0.6 uA by the project's own row
-model_dac_step, and the planted fault `dac_unit_length`, which makes the DAC's
-units 0.6 um long in the schematic and the layout while the reference fingers
-stay 3.3 um long, moves it to 1.85 uA. The flip search widens with the swept
+In the model bench at each of the five corners, in the CI run of commit
+daff6ed, the model's worst access time was within 0.9 to 1.6% of the
+transistors' (1.335 against 1.351 ns at tt, 2.170 against 2.206 ns at ss_hot,
+1.075 against 1.087 ns at fs_cold), and each corner took 140 to 160 s of CPU
+time, 91 to 104 s of it in the transistor run and 31 to 43 s in the flip
+search. The transistors' reads of one are faster than their reads of zero, as
+the latch's own edges are, and the model's single t_0 falls between them. The
+model's SAR code equalled the transistors' at ss_cold, ss_hot, sf_cold and
+fs_cold, and was one below at tt (17 against 18). The model's step at the data
+lines (dac_referred_step_ua) is 0.493 uA at tt, against 0.497 uA from
+dac_threshold, and 0.449 to 0.553 uA over the corners. The DAC step that the
+model takes at the sense nodes, 0.475 uA at tt, is held to 0.4 to 0.6 uA by the
+project's own row model_dac_step, and the planted fault `dac_unit_length`,
+which makes the DAC's units 0.6 um long in the schematic and the layout while
+the reference fingers stay 3.3 um long, moves it to 2.08 uA. The flip search widens with the swept
 step, so the bench still runs to its figures under that fault.
 
 ## Layout
@@ -413,7 +417,7 @@ On a fresh clone, with those tools installed:
     make test       # pytest, then signoff run on every configuration in signoff/
     make layout     # the three drawn blocks, into build/gds/
     make plots      # the layout plots in doc/layout/
-    make crossings  # the crossing corners, recorded in doc/crossings.rst (about 7 minutes on 8 cores)
+    make crossings  # the crossing corners, recorded in doc/crossings.rst (about 14 minutes on 6 cores)
     make records    # the model's calibration sweep, DAC transfer and trim yield, recorded in doc/records.rst (about 6 minutes on 2 cores)
     make reset      # the reset test and the model testbench of cal_fsm in Icarus
     make flow       # cal_fsm through the ORFS flow for ihp-sg13g2, with its slack and routing figures
