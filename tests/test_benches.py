@@ -239,15 +239,11 @@ def test_gating_ungated_dac_shows_its_current(tmp_path):
     assert figures["sae_low_ua"] == pytest.approx(6.82)
 
 
-def test_gating_sae_that_never_rises_fails(tmp_path):
-    write_gating(tmp_path, sae_rises=False)
-    with pytest.raises(MeasureError, match="SAE is not high"):
-        dac_gating_figures(tmp_path, VDD)
-
-
-def test_gating_short_run_fails(tmp_path):
-    write_gating(tmp_path, stop=50e-9)
-    with pytest.raises(MeasureError, match="ends at"):
+@pytest.mark.parametrize("options, match", [({"sae_rises": False}, "SAE is not high"),
+                                            ({"stop": 50e-9}, "ends at")])
+def test_gating_run_of_another_sequence_fails(tmp_path, options, match):
+    write_gating(tmp_path, **options)
+    with pytest.raises(MeasureError, match=match):
         dac_gating_figures(tmp_path, VDD)
 
 

@@ -274,9 +274,9 @@ hundred ps after its strobe, while a read's difference and the DAC's, which
 reach the sense nodes by different paths from the SAE edge, still grow.
 No difference at the strobe instant weighs the DAC as the latch does, so k_dac
 and I_offset come from flips with the latch deciding (Records, The DAC's
-transfer). k_dac comes out at 1.09 to 1.19, and I_offset, which also carries
-the latch offset's referral, at 0.49 to 1.19 uA (`make records` on commit
-d518530).
+transfer). k_dac comes out at 0.96 to 1.08, and I_offset, which also carries
+the latch offset's referral, at 0.46 to 1.08 uA (the model bench at the five
+corners in the CI run of commit daff6ed).
 
 In the model bench at each of the five corners, in the CI run of commit
 daff6ed, the model's worst access time was within 0.9 to 1.6% of the
