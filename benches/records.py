@@ -15,8 +15,8 @@ from measure.trim import CODES  # noqa: E402
 
 RECORDS = ("sweep", "dac", "yield")
 
-# sigma of the raw offset over the 30 mismatch samples of each corner, CI run of commit c4fa34d
-RAW_SIGMA_C4FA34D_UA = {"tt": 1.20, "ss_hot": 0.79}
+# sigma of the raw offset over the 30 mismatch samples of each corner, CI run of commit daff6ed
+RAW_SIGMA_DAFF6ED_UA = {"tt": 1.378, "ss_hot": 0.823}
 DRAWS = 10_000
 SEED = 1
 SWEEP_MARGIN_LSB = 2
@@ -33,16 +33,16 @@ def write_table(path, header, rows):
 
 def main(record):
     corner = environment("SIGNOFF_CORNER")
-    if record == "yield" and corner not in RAW_SIGMA_C4FA34D_UA:
+    if record == "yield" and corner not in RAW_SIGMA_DAFF6ED_UA:
         raise MeasureError(f"no mismatch samples gave a sigma of the raw offset at {corner}, only at "
-                           + " and ".join(RAW_SIGMA_C4FA34D_UA))
+                           + " and ".join(RAW_SIGMA_DAFF6ED_UA))
     bench = Bench()
     blocks = block_parameters(bench)
     parameters = blocks.figures
 
     draws = None
     if record == "yield":
-        draws = draw_offsets(parameters["i_offset_ua"], RAW_SIGMA_C4FA34D_UA[corner], DRAWS, SEED)
+        draws = draw_offsets(parameters["i_offset_ua"], RAW_SIGMA_DAFF6ED_UA[corner], DRAWS, SEED)
         (bench.folder / OFFSET_FILE).write_text(offsets_text(draws))
     margin = SWEEP_MARGIN_LSB if record == "sweep" else None
     text, log = bench.icarus(BENCH_TOP, records_bench(margin, offsets=draws is not None), parameters)
@@ -64,7 +64,7 @@ def main(record):
                      for code in range(CODES)])
     else:
         figures = yield_figures(thresholds, run.draws, draws, RESIDUAL_LIMITS_UA)
-        print(f"note: {DRAWS} draws with seed {SEED}, sigma {RAW_SIGMA_C4FA34D_UA[corner]} uA about the model's "
+        print(f"note: {DRAWS} draws with seed {SEED}, sigma {RAW_SIGMA_DAFF6ED_UA[corner]} uA about the model's "
               f"own raw offset")
 
     for note in bench.notes:
