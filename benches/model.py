@@ -35,10 +35,10 @@ CELL_LEVEL_GUESS = 0.6
 FRONT_END_CYCLES = (("code16", ZERO_CODE, 0), ("read_zero", ZERO_CODE, -1), ("read_one", ZERO_CODE, 1))
 
 # The flip searches start about the flips of an ideal DAC with the swept step,
-# referred to the data lines by a typical k_dac (1.12 to 1.17 at the locked
-# corners, make records on commit f256521) and shifted by a typical raw offset
-# at code 16 (+0.04 to +1.12 uA from dac_threshold at the locked corners on
-# commit 1fcaeae). There the window holds every flip with 1.3 uA to spare. It
+# referred to the data lines by a typical k_dac (0.96 to 1.08 at the locked
+# corners in the CI run of commit daff6ed) and shifted by a typical raw offset
+# at code 16. There the window holds every flip of dac_threshold at the locked
+# corners (commit ad4643b) with 0.67 uA to spare, least at code 0 at ss_hot. It
 # widens with the step, so that a DAC far from its design, as in the fault
 # dac_unit_length, still ends in a figure rather than a crash.
 FLIP_CODES = (0, ZERO_CODE, CODES - 1)

@@ -332,13 +332,15 @@ Model's DAC step 25% above the transistors'
     The model bench took the DAC's weight at the strobe instant from the front
     end's run, against the difference that a full read gives there, and the
     model's step referred to the data lines came out at 0.627 uA at tt against
-    the dac_threshold bench's 0.503 uA (make records on commit c3cc4ea). The
-    latch goes on integrating the sense nodes after its strobe while a read's
-    difference still grows and the DAC's has settled, so the weight at the
-    strobe instant overstates the DAC. The model bench now finds the test
-    currents that flip DOUT at codes 0, 16 and 31, with the latch deciding as
-    in the column, and the model's step lies within 1.2% of dac_threshold's at
-    every corner (doc/records.rst).
+    the dac_threshold bench's 0.503 uA (the records of commit bd209c3). The
+    latch went on integrating the sense nodes after its strobe while a read's
+    difference still grew and the DAC's, steered from the code alone and
+    ungated then, had settled, so the weight at the strobe instant overstated
+    the DAC. The model bench now finds the test currents that flip DOUT at
+    codes 0, 16 and 31, with the latch deciding as in the column. The model's
+    step lay within 1.2% of dac_threshold's at every corner in the records
+    of commit 576e815, and within 1.3% with the DAC gated by SAE on commit
+    ad4643b (Records, The DAC's transfer).
 
 Model's decision moved with the absolute time
     The front end's model compared the simulation time with the end of

@@ -273,8 +273,8 @@ step of the test currents that flip DOUT at codes 0, 16 and 31 on the drawn
 blocks. A read's current and the DAC's both start at the SAE edge, but they
 reach the sense nodes by different paths, and the latch goes on integrating
 the sense nodes after its strobe, so the weight is taken from flips with the
-latch deciding. K_DAC comes out at 0.96 to 1.08, against 1.09 to 1.19 on
-commit d518530, before the gate.
+latch deciding. K_DAC comes out at 0.96 to 1.08, against 1.09 to 1.19 in the
+records of commit 576e815, before the gate.
 
 The model bench's block runs find the flips by a search of four comparisons a
 code, on the deck of the dac_threshold bench (the amplifier, DAC and latch on
@@ -301,10 +301,10 @@ figure is that of the CI run of commit daff6ed, 0.4972 uA with ends of -8.08
 and +7.33 uA, and dac_threshold was not run again at tt for these records.
 The model's step lies within 1.3% of dac_threshold's at every corner.
 
-Before commit f256521, K_DAC was taken at the strobe instant from the front
+Before commit 182e33c, K_DAC was taken at the strobe instant from the front
 end's run, against the difference that a full read gives there, and the
 model's step at the data lines came out 25% above dac_threshold's at tt
-(0.627 uA on commit c3cc4ea). A front-end run at tt with test currents of
+(0.627 uA in the records of commit bd209c3). A front-end run at tt with test currents of
 +-1, +-2 and +-4 uA (a script outside the benches, on commit 1fcaeae) gave
 2.68 to 2.71 mV at the strobe for each uA, against 2.58 mV for each uA of a
 full read, so the compression at a full read's current accounts for 5% alone.
@@ -329,8 +329,9 @@ cannot follow. At ss_cold, ss_hot and sf_cold the search's flip at code 16 lies
 within 0.06 uA of dac_threshold's. At fs_cold the search read one at
 +1.39 uA after a zero at +1.09 uA, where dac_threshold read zero at +1.50 uA
 and again at +1.59 uA, so the model's flip there lies 0.37 uA below
-dac_threshold's (+1.24 against +1.61 uA). The flip at code 16 of the CI run at
-tt was not compared.
+dac_threshold's (+1.24 against +1.61 uA). At tt, in the model bench of the CI
+run of commit daff6ed, the search's flip at code 16 lies 0.03 uA below
+dac_threshold's (+0.64 against +0.67 uA).
 
 Trim yield
 ----------

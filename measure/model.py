@@ -249,9 +249,9 @@ def front_end(fit, current_ua, flips_ua, dac_step_ua, t_strobe_ns, latch_offset_
     lines that flips DOUT there, with the latch deciding.
 
     The drawn latch goes on integrating the sense nodes for a few hundred ps
-    after its strobe, while a read's difference still grows and the DAC's has
-    settled, so no difference at the strobe instant weighs the DAC as the
-    latch does. k_dac makes the model's step at the data lines the flip
+    after its strobe, while a read's difference and the DAC's, which reach the
+    sense nodes by different paths from the SAE edge, still grow, so no
+    difference at the strobe instant weighs the DAC as the latch does. k_dac makes the model's step at the data lines the flip
     currents' end-point step, and I_offset puts the model's flip at code 16
     on the transistors', its latch offset referred through the model's own
     difference at the strobe.

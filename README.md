@@ -418,7 +418,7 @@ On a fresh clone, with those tools installed:
     make layout     # the three drawn blocks, into build/gds/
     make plots      # the layout plots in doc/layout/
     make crossings  # the crossing corners, recorded in doc/crossings.rst (about 14 minutes on 6 cores)
-    make records    # the model's calibration sweep, DAC transfer and trim yield, recorded in doc/records.rst (about 6 minutes on 2 cores)
+    make records    # the model's calibration sweep, DAC transfer and trim yield, recorded in doc/records.rst (about 9 minutes on 2 cores)
     make reset      # the reset test and the model testbench of cal_fsm in Icarus
     make flow       # cal_fsm through the ORFS flow for ihp-sg13g2, with its slack and routing figures
     make noise      # the comparator's noise estimate at tt and ss_hot (doc/noise.rst)
