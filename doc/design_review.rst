@@ -441,8 +441,10 @@ name the run that made them.
        minutes and 168 CPU-minutes, with its benches' spans adding up to 166
        core-minutes. The CI run of commit daff6ed, with the DAC gated by SAE,
        took 38.2 minutes and 262 CPU-minutes, over the budget, on a machine
-       that ran the same bench of the earlier commit about a quarter slower
-       (README, run times).
+       that ran the same bench of the earlier commit about a quarter slower,
+       and the CI run of commit a539186, with the same circuits and benches,
+       took 45.3 minutes and 312 CPU-minutes (README, run times). A 2-core
+       machine at that speed would not finish within CI's 120 minutes.
 
 Review of steering from the code
 --------------------------------

@@ -135,7 +135,11 @@ cores at the same speed the run would take about 130 minutes, over CI's
 minutes, 168 CPU-minutes) comes from the machine. On the machine of this run,
 dac_threshold's search at tt took 67.5 s of CPU on commit 1134bea, before the
 DAC's gate, and 69.9 s with it, where the CI run of commit 33bc133 gave that
-bench 0.9 core-minutes (54 s). The gate adds its part in the benches that
+bench 0.9 core-minutes (54 s). The machine's speed also moves from run to run.
+A second CI run, on a fresh clone of commit a539186, whose circuits and benches
+are those of daff6ed, took 45.3 minutes and 312 CPU-minutes, with every bench
+about a sixth slower than in the run above, the logic bench in Icarus among
+them. The gate adds its part in the benches that
 switch SAE. Six offset samples at tt took 20.5 to 22.8 s for the calibration
 run and 35.8 to 42.5 s for the search run before the gate, and 21.9 to 30.3 s
 and 39.6 to 45.5 s with it, on the same machine in the same hour. No other
