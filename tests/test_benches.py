@@ -72,6 +72,12 @@ def test_run_must_end_with_its_sequence():
     assert matching(whole, sequence) is whole
 
 
+def write_table(path, time, columns):
+    rows = [" ".join(["time", *columns])]
+    rows += [" ".join(f"{value:.9e}" for value in row) for row in zip(time, *columns.values())]
+    path.write_text("\n".join(rows) + "\n")
+
+
 def write_startup(folder, vbd_final=0.66, vbp_tau=1e-6, vbd_tau=0.2e-6, zero_tau=0.1e-6, stop=30e-6,
                   scales=(1.0, 2.0), supply_top=1.0, drop=()):
     # the ramped copies see the same ramp here and the fast copy's VBP settles
@@ -92,9 +98,7 @@ def write_startup(folder, vbd_final=0.66, vbp_tau=1e-6, vbd_tau=0.2e-6, zero_tau
     columns["v(xzero.xdac.vbd)"] = vbd_final + (VDD - vbd_final) * np.exp(-t / zero_tau)
     for name in drop:
         del columns[name]
-    rows = [" ".join(["time", *columns])]
-    rows += [" ".join(f"{value:.9e}" for value in row) for row in zip(t, *columns.values())]
-    (folder / "startup.txt").write_text("\n".join(rows) + "\n")
+    write_table(folder / "startup.txt", t, columns)
 
 
 def test_startup_settling_is_timed_from_the_supply(tmp_path):
@@ -216,12 +220,10 @@ def write_gating(folder, low_ua=(0.0, 0.0), high_ua=(3.4, 3.4), stop=60e-9, sae_
         "i(v.xdut.vprobe_sn)": np.where(sense, high_ua[0], low_ua[0]) * 1e-6,
         "i(v.xdut.vprobe_snb)": np.where(sense, high_ua[1], low_ua[1]) * 1e-6,
         "v(xdut.sn)": np.where(sense, 0.18, 0.0),
-        "v(xdut.snb)": np.where(sense, 0.18, 0.0),
+        "v(xdut.snb)": np.where(sense, 0.17, 0.004),
         "v(sae)": sae,
     }
-    rows = [" ".join(["time", *columns])]
-    rows += [" ".join(f"{value:.9e}" for value in row) for row in zip(t, *columns.values())]
-    (folder / "dac_gating.txt").write_text("\n".join(rows) + "\n")
+    write_table(folder / "dac_gating.txt", t, columns)
 
 
 def test_gating_adds_the_magnitudes_of_both_sides(tmp_path):
@@ -229,8 +231,14 @@ def test_gating_adds_the_magnitudes_of_both_sides(tmp_path):
     figures, _ = dac_gating_figures(tmp_path, VDD)
     assert figures["sae_low_ua"] == pytest.approx(0.03)
     assert figures["sae_low_sn_ua"] == pytest.approx(0.02)
+    assert figures["sae_low_snb_ua"] == pytest.approx(-0.01)
+    assert figures["sae_low_sn_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["sae_low_snb_mv"] == pytest.approx(4.0)
     assert figures["sae_high_ua"] == pytest.approx(6.8)
+    assert figures["sae_high_sn_ua"] == pytest.approx(3.4)
+    assert figures["sae_high_snb_ua"] == pytest.approx(3.4)
     assert figures["sae_high_sn_mv"] == pytest.approx(180.0)
+    assert figures["sae_high_snb_mv"] == pytest.approx(170.0)
 
 
 def test_gating_ungated_dac_shows_its_current(tmp_path):
